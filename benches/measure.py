@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py  Channel figures from bench waveforms
+# ============================================================================
+"""Figures of the channel benches, read from the files that the decks write.
+
+Run as `python3 benches/measure.py BENCH [FOLDER]`, where FOLDER defaults to
+$SIGNOFF_DIR. Every figure is printed as `name = value`. Any missing file,
+column, edge or value stops the script with a non-zero exit, so a broken
+run never prints a figure.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or log that cannot give the figure."""
+
+
+# ----------------------------------------------------------------------------
+# Frame timing of the sequencer, in clock cycles of 1 us
+# ----------------------------------------------------------------------------
+CYCLE = 1e-6
+READ_CYCLE = 63.5          # held output read in the middle of cycle 63
+MOVE_CYCLE = 49            # input node averaged over cycle 49
+FRAME_CYCLES = 64
+FULL_SCALE = 0.5           # V
+TRANSIMPEDANCE_NOMINAL = 50e6
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and
+    wr_singlescale. A complex vector gives two columns of one name, which
+    come back as one complex array."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row")
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index].lower()
+        if index + 1 < len(header) and header[index + 1].lower() == name and index > 0:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"column {name} missing")
+    return table[key]
+
+
+def read_figures(path):
+    """The `name = number` lines of a run log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    figures = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+    return figures
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise MeasureError(f"figure {name} missing from the run log")
+    return figures[name]
+
+
+# ----------------------------------------------------------------------------
+# Waveform primitives
+# ----------------------------------------------------------------------------
+def crossings(time, value, level, edge):
+    """Times where value crosses level, edge 'rise' or 'fall', by linear
+    interpolation between samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge}")
+    above = value > level
+    if edge == "rise":
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for k in steps:
+        v0, v1 = value[k], value[k + 1]
+        t0, t1 = time[k], time[k + 1]
+        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return times
+
+
+def value_at(time, value, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"instant {instant:.4g} s outside the run")
+    return float(np.interp(instant, time, value))
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop]."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([value_at(time, value, start)], value[inside], [value_at(time, value, stop)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2.0 / (stop - start))
+
+
+def logic_level(table):
+    """Half the supply, from the power-down line's highest level."""
+    high = float(np.max(column(table, "v(power_down)")))
+    if high < 1.0:
+        raise MeasureError("power_down never reaches a logic high")
+    return high / 2.0
+
+
+def frame_starts(table):
+    """Falling edges of reset_integrator, each the start of a frame."""
+    time = column(table, "time")
+    level = logic_level(table)
+    return crossings(time, column(table, "v(reset_integrator)"), level, "fall")
+
+
+def held_outputs(table, starts):
+    """out - vref in the middle of cycle 63 of each frame."""
+    time = column(table, "time")
+    held = column(table, "v(out)") - column(table, "v(vref)")
+    return [value_at(time, held, start + READ_CYCLE * CYCLE) for start in starts]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def endpoint_line(currents, outputs):
+    """Slope of the endpoint line and the largest deviation from it, as a
+    percentage of the endpoint span."""
+    if len(currents) != len(outputs) or len(currents) < 3:
+        raise MeasureError("a transfer needs three or more points")
+    span = outputs[-1] - outputs[0]
+    if currents[-1] == currents[0] or span == 0:
+        raise MeasureError("endpoints are equal")
+    slope = span / (currents[-1] - currents[0])
+    deviation = [out - (outputs[0] + slope * (cur - currents[0])) for cur, out in zip(currents, outputs)]
+    worst = max(deviation, key=abs)
+    return slope, 100.0 * abs(worst) / abs(span)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin of a loop gain T(f), negative feedback taken as T > 0 at
+    low frequency. The first unity crossing counts."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below one")
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > math.pi / 2 + 0.2:
+        raise MeasureError("loop phase at the lowest frequency is not that of negative feedback")
+    k = below[0]
+    log_f = np.log10(frequency[k - 1:k + 1])
+    log_m = np.log10(magnitude[k - 1:k + 1])
+    crossing = log_f[0] + (0.0 - log_m[0]) * (log_f[1] - log_f[0]) / (log_m[1] - log_m[0])
+    phase_at = np.interp(crossing, log_f, phase[k - 1:k + 1])
+    return 180.0 + math.degrees(phase_at), 10 ** crossing
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from Tian's two injections at a break between node a (the
+    feedback side) and node b (the amplifier input). The probe source runs
+    from b to a (v(b) - v(a) = 1 in the voltage run) and the current is
+    injected into b; probe_i is the probe source's current in the current
+    run, which is the part of the injection that enters side a."""
+    va = column(voltage_run, "probe_a")
+    vb = column(voltage_run, "probe_b")
+    ip = column(current_run, "probe_i")
+    tv = -va / vb
+    ti = ip / (1.0 - ip)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+TRANSFER_CURRENTS = [0.0, 2e-9, 4e-9, 6e-9, 8e-9, 10e-9]
+
+
+def transfer(folder):
+    table = read_table(os.path.join(folder, "transfer.dat"))
+    time = column(table, "time")
+    starts = frame_starts(table)
+    if len(starts) < len(TRANSFER_CURRENTS):
+        raise MeasureError(f"{len(starts)} frames, transfer needs {len(TRANSFER_CURRENTS)}")
+    starts = starts[:len(TRANSFER_CURRENTS)]
+    held = held_outputs(table, starts)
+    slope, inl = endpoint_line(TRANSFER_CURRENTS, held)
+
+    vsum = column(table, "v(in)")
+    moves = [mean_over(time, vsum, start + MOVE_CYCLE * CYCLE, start + (MOVE_CYCLE + 1) * CYCLE)
+             for start in (starts[0], starts[-1])]
+
+    last = starts[-1]
+    ro_out = column(table, "v(ro_out)")
+    frame = (time >= last) & (time <= last + FRAME_CYCLES * CYCLE)
+    if not np.any(frame):
+        raise MeasureError("last frame has no samples")
+
+    return {
+        "transimpedance_mohm": slope / 1e6,
+        "inl_pct": inl,
+        "input_move_uv": abs(moves[1] - moves[0]) * 1e6,
+        "dark_output_mv": held[0] * 1e3,
+        "full_scale_mv": held[-1] * 1e3,
+        "ro_out_min_v": float(np.min(ro_out[frame])),
+        "ro_out_max_v": float(np.max(ro_out[frame])),
+    }
+
+
+def offset(folder):
+    table = read_table(os.path.join(folder, "offset.dat"))
+    starts = frame_starts(table)
+    if not starts:
+        raise MeasureError("no frame started")
+    held = held_outputs(table, starts[:1])[0]
+    return {"zero_output_pct": 100.0 * held / FULL_SCALE}
+
+
+def wakeup(folder):
+    table = read_table(os.path.join(folder, "wakeup.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    releases = crossings(time, column(table, "v(power_down)"), level, "fall")
+    if not releases:
+        raise MeasureError("power_down never released")
+    release = releases[0]
+    starts = [start for start in frame_starts(table) if start > release]
+    if len(starts) < 3:
+        raise MeasureError(f"{len(starts)} frames after wake, wakeup needs 3")
+    held = held_outputs(table, starts[:3])
+    if held[2] == 0:
+        raise MeasureError("steady-state sample is zero")
+
+    supply = -column(table, "i(vdd)")
+    active = mean_over(time, supply, starts[2], starts[2] + FRAME_CYCLES * CYCLE)
+    if release < 10 * CYCLE:
+        raise MeasureError("less than 10 us powered down before wake")
+    idle = mean_over(time, supply, release - 10 * CYCLE, release - 0.05 * CYCLE)
+
+    return {
+        "wake_start_us": (starts[0] - release) / 1e-6,
+        "wake_error_pct": 100.0 * abs(held[0] - held[2]) / abs(held[2]),
+        "idd_active_ua": active * 1e6,
+        "idd_pd_na": idle * 1e9,
+    }
+
+
+SETTLED_WINDOW = 1e-6     # s, at the end of the run
+BIAS_STARTED = 0.2e-6      # A, a tenth of the 2 uA output
+
+
+def startup(folder):
+    table = read_table(os.path.join(folder, "startup.dat"))
+    figures = read_figures(os.path.join(folder, "run.log"))
+    time = column(table, "time")
+    checks = [figure(figures, "ramp_end_us") * 1e-6 + 20e-6, figure(figures, "wake_us") * 1e-6 + 2e-6]
+    results = {}
+    worst = 0.0
+    for name, label in (("i(vmeas_int)", "ibias_int_ua"), ("i(vmeas_readout)", "ibias_readout_ua")):
+        current = column(table, name)
+        settled = mean_over(time, current, time[-1] - SETTLED_WINDOW, time[-1])
+        results[label] = settled * 1e6
+        if settled < BIAS_STARTED:
+            # A bias that never starts settles at leakage and would compare
+            # well with itself.
+            worst = 100.0
+            continue
+        for instant in checks:
+            error = 100.0 * abs(value_at(time, current, instant) - settled) / settled
+            worst = max(worst, error)
+    results["settle_error_pct"] = worst
+    return results
+
+
+STABILITY_PHASES = {
+    "pm_integrator_deg": ("integrator_reset", "integrator_integrate"),
+    "pm_readout_deg": ("readout_zero", "readout_transfer"),
+}
+
+
+OUTPUT_LOW = 0.3           # V above vss
+OUTPUT_HEADROOM = 0.35     # V below vdd
+
+
+def stability(folder):
+    """Worst phase margin of each OTA. A loop whose OTA output sits outside
+    its range has no valid margin, so it stops the figure."""
+    figures = read_figures(os.path.join(folder, "run.log"))
+    supply = figure(figures, "supply_v")
+    results = {}
+    for name, phases in STABILITY_PHASES.items():
+        margins = []
+        for phase in phases:
+            level = figure(figures, f"out_{phase}_v")
+            if not OUTPUT_LOW <= level <= supply - OUTPUT_HEADROOM:
+                raise MeasureError(f"{phase}: OTA output at {level:.3f} V, outside its range")
+            voltage_run = read_table(os.path.join(folder, f"{phase}_v.dat"))
+            current_run = read_table(os.path.join(folder, f"{phase}_i.dat"))
+            frequency = np.real(column(voltage_run, "frequency"))
+            margin, crossing = phase_margin(frequency, tian_loop_gain(voltage_run, current_run))
+            results[f"pm_{phase}_deg"] = margin
+            results[f"ugf_{phase}_mhz"] = crossing / 1e6
+            margins.append(margin)
+        results[name] = min(margins)
+    return results
+
+
+NOISE_PHASES = ("integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer", "hold")
+
+
+def noise(folder):
+    figures = read_figures(os.path.join(folder, "run.log"))
+    total = 0.0
+    for phase in NOISE_PHASES:
+        sigma = figure(figures, f"noise_{phase}_uv") * 1e-6
+        if sigma < 0:
+            raise MeasureError(f"negative noise in phase {phase}")
+        total += sigma ** 2
+    return {"input_noise_pa": math.sqrt(total) / TRANSIMPEDANCE_NOMINAL * 1e12}
+
+
+BENCHES = {
+    "transfer": transfer,
+    "offset": offset,
+    "wakeup": wakeup,
+    "startup": startup,
+    "stability": stability,
+    "noise": noise,
+}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure.py: no folder and SIGNOFF_DIR unset", file=sys.stderr)
+        return 2
+    try:
+        results = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if not math.isfinite(value):
+            print(f"measure.py {arguments[0]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

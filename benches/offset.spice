@@ -1,0 +1,21 @@
+Column front end offset bench
+* ============================================================================
+* offset.spice  Held output at zero input
+* ============================================================================
+* Zero input: no photocurrent and no dark current, with Cdet kept. One frame
+* starts at 7 us and is read at 70.5 us.
+.param dark_on = 0
+.include benches/fixture.spice
+
+Vrun   run_source 0 PWL(0 0 2.5u 0 2.505u {vdd})
+Vlight light 0 0
+
+.save v(out) v(vref) v(in) v(power_down) v(reset_integrator)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 71u
+wrdata offset.dat v(out) v(vref) v(in) v(power_down) v(reset_integrator)
+.endc
+.end

@@ -1,0 +1,308 @@
+# ============================================================================
+# test_measure.py  Known answers for the bench figures
+# ============================================================================
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+US = 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Synthetic channel runs
+# ----------------------------------------------------------------------------
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def logic(time, edges, start_high):
+    """A logic waveform toggling at the given instants, 5 ns edges."""
+    before = VDD if start_high else 0.0
+    level = np.full_like(time, before)
+    for edge in edges:
+        after = VDD - before
+        ramp = np.clip((time - edge) / 5e-9, 0.0, 1.0)
+        level = np.where(time >= edge, before + (after - before) * ramp, level)
+        before = after
+    return level
+
+
+def channel_run(release, frames, held, vsum_cycle49=None, supply=None, step=0.05 * US):
+    """power_down falls at release, frames start 4 us later, out - vref takes
+    held[k] from cycle 60 of frame k."""
+    stop = release + 4 * US + 64 * US * frames + 2 * US
+    time = np.arange(0.0, stop, step)
+    starts = [release + 4 * US + 64 * US * k for k in range(frames)]
+    resets = []
+    for start in starts:
+        resets += [start, start + 51 * US]
+    power_down = logic(time, [release], True)
+    reset = logic(time, resets, True)
+    vref = np.full_like(time, 0.45)
+    out = np.full_like(time, 0.45)
+    vsum = np.full_like(time, 0.45)
+    for k, start in enumerate(starts):
+        out = np.where(time >= start + 60 * US, 0.45 + held[k], out)
+        if vsum_cycle49 is not None:
+            window = (time >= start + 49 * US) & (time <= start + 50 * US)
+            vsum = np.where(window, 0.45 + vsum_cycle49[k], vsum)
+    columns = {
+        "time": time,
+        "v(power_down)": power_down,
+        "v(reset_integrator)": reset,
+        "v(out)": out,
+        "v(vref)": vref,
+        "v(in)": vsum,
+        "v(ro_out)": 0.45 + 0.3 * np.sin(time / US),
+    }
+    if supply is not None:
+        columns["i(vdd)"] = -supply(time)
+    return columns, starts
+
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * math.pi * time / 4)
+    assert measure.crossings(time, value, 0.5, "rise") == pytest.approx([1 / 3], abs=2e-3)
+    assert measure.crossings(time, value, 0.5, "fall") == pytest.approx([5 / 3], abs=2e-3)
+
+
+def test_mean_over_ramp():
+    time = np.linspace(0, 10, 11)
+    assert measure.mean_over(time, time * 2, 2.5, 4.5) == pytest.approx(7.0)
+
+
+def test_mean_over_outside_run_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 9, 11)
+
+
+def test_endpoint_line_known_slope_and_bow():
+    currents = [0, 2e-9, 4e-9, 6e-9, 8e-9, 10e-9]
+    outputs = [50e6 * i for i in currents]
+    outputs[2] += 0.005
+    slope, inl = measure.endpoint_line(currents, outputs)
+    assert slope == pytest.approx(50e6)
+    assert inl == pytest.approx(1.0)
+
+
+def test_endpoint_line_deviation_sign_either_way():
+    currents = [0, 5, 10]
+    low = measure.endpoint_line(currents, [0, 4, 10])[1]
+    high = measure.endpoint_line(currents, [0, 6, 10])[1]
+    assert low == pytest.approx(10.0) and high == pytest.approx(10.0)
+
+
+def test_phase_margin_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    s = 1j * frequency
+    gain = 1e4 / ((1 + s / 100.0) * (1 + s / 1e6))
+    margin, crossing = measure.phase_margin(frequency, gain)
+    # unity near 1e6 * 0.786, so the second pole gives about 51.8 degrees
+    expected_crossing = 1e6 * math.sqrt((-1 + math.sqrt(1 + 4 * (1e4 * 100 / 1e6) ** 2)) / 2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected_crossing / 1e6)), abs=0.5)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(0, 6, 200)
+    gain = -100 / (1 + 1j * frequency / 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, gain)
+
+
+def test_tian_loop_gain_with_loading():
+    # Amplifier -A from b to a with output resistance ro, input resistance
+    # rin at b: the loaded loop gain is A rin / (rin + ro).
+    gain, ro, rin = 100.0, 1e3, 1e4
+    r = ro / rin
+    vb = 1 / (1 + gain + r)
+    va = vb - 1
+    merged = 1 / (1 / rin + (1 + gain) / ro)
+    ip = merged * (1 + gain) / ro
+    voltage_run = {"probe_a": np.array([va]), "probe_b": np.array([vb])}
+    current_run = {"probe_i": np.array([ip])}
+    loop = measure.tian_loop_gain(voltage_run, current_run)
+    assert loop[0] == pytest.approx(gain * rin / (rin + ro))
+
+
+# ----------------------------------------------------------------------------
+# Benches on synthetic runs
+# ----------------------------------------------------------------------------
+def test_transfer_known_answers(tmp_path):
+    currents = measure.TRANSFER_CURRENTS
+    held = [0.002 + 50e6 * i for i in currents]
+    held[3] -= 0.0025                      # 0.5 % of the 0.5 V span
+    moves = [0, 0, 0, 0, 0, -300e-6]
+    columns, _ = channel_run(10 * US, 6, held, vsum_cycle49=moves)
+    write_table(tmp_path / "transfer.dat", columns)
+    result = measure.transfer(str(tmp_path))
+    assert result["transimpedance_mohm"] == pytest.approx(50.0, rel=1e-3)
+    assert result["inl_pct"] == pytest.approx(0.5, rel=1e-2)
+    assert result["input_move_uv"] == pytest.approx(300, rel=1e-2)
+    assert result["dark_output_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert result["ro_out_max_v"] == pytest.approx(0.75, abs=2e-3)
+
+
+def test_transfer_reads_falling_reset_edges(tmp_path):
+    # Reading at rising edges would land 51 us late, in the next frame's hold.
+    held = [0.1 * k for k in range(6)]
+    columns, _ = channel_run(10 * US, 6, held)
+    write_table(tmp_path / "transfer.dat", columns)
+    assert measure.transfer(str(tmp_path))["transimpedance_mohm"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_transfer_too_few_frames_fails(tmp_path):
+    columns, _ = channel_run(10 * US, 5, [0.0] * 5)
+    write_table(tmp_path / "transfer.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(str(tmp_path))
+
+
+def test_offset_sign_kept(tmp_path):
+    columns, _ = channel_run(10 * US, 1, [-0.004])
+    write_table(tmp_path / "offset.dat", columns)
+    assert measure.offset(str(tmp_path))["zero_output_pct"] == pytest.approx(-0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [0.495, 0.505])
+def test_wakeup_known_answers(tmp_path, first):
+    def supply(time):
+        return np.where(time < 50.1 * US, 40e-9, 45e-6)
+    columns, starts = channel_run(50 * US, 3, [first, 0.5, 0.5], supply=supply)
+    write_table(tmp_path / "wakeup.dat", columns)
+    result = measure.wakeup(str(tmp_path))
+    assert result["wake_start_us"] == pytest.approx(4.0, abs=0.01)
+    assert result["wake_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert result["idd_active_ua"] == pytest.approx(45.0, rel=1e-3)
+    assert result["idd_pd_na"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_startup_worst_of_both_outputs(tmp_path):
+    time = np.linspace(0, 80 * US, 8001)
+    settle_a = np.where(time < 22 * US, 2e-6 * 1.004, 2e-6)
+    settle_b = np.where((time > 40 * US) & (time < 56 * US), 2e-6 * 0.99, 2e-6)
+    for first, second, name in ((settle_a, settle_b, "x"), (settle_b, settle_a, "y")):
+        folder = tmp_path / name
+        folder.mkdir()
+        write_table(folder / "startup.dat", {"time": time, "i(Vmeas_int)": first, "i(Vmeas_readout)": second})
+        (folder / "run.log").write_text("ramp_end_us = 2\nwake_us = 53\n")
+        assert measure.startup(str(folder))["settle_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_noise_adds_phases_in_power(tmp_path):
+    lines = [f"noise_{phase}_uv = 30" for phase in measure.NOISE_PHASES]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    expected = math.sqrt(5) * 30e-6 / 50e6 * 1e12
+    assert measure.noise(str(tmp_path))["input_noise_pa"] == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Broken inputs
+# ----------------------------------------------------------------------------
+def test_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled.dat"), tmp_path / "offset.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "missing_column.dat"), tmp_path / "offset.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(str(tmp_path))
+
+
+def test_missing_figure_in_log_fails(tmp_path):
+    time = np.linspace(0, 80 * US, 81)
+    write_table(tmp_path / "startup.dat", {"time": time, "i(Vmeas_int)": time * 0 + 2e-6,
+                                           "i(Vmeas_readout)": time * 0 + 2e-6})
+    shutil.copy(os.path.join(CASES, "startup_no_wake.log"), tmp_path / "run.log")
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
+
+
+def test_command_line_exit_codes(tmp_path, capsys):
+    assert measure.main(["transfer", str(tmp_path)]) == 1
+    assert measure.main(["nobench", str(tmp_path)]) == 2
+    columns, _ = channel_run(10 * US, 1, [0.001])
+    write_table(tmp_path / "offset.dat", columns)
+    assert measure.main(["offset", str(tmp_path)]) == 0
+    assert "zero_output_pct = 0.2" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Stability bench
+# ----------------------------------------------------------------------------
+def write_loop(folder, phase, gain_dc, pole, second_pole):
+    frequency = np.logspace(1, 9, 400)
+    s = 1j * frequency
+    loop = gain_dc / ((1 + s / pole) * (1 + s / second_pole))
+    # an ideal amplifier input: vb = 1 / (1 + T), va = vb - 1, and the
+    # whole injected current leaves through the probe
+    vb = 1 / (1 + loop)
+    va = vb - 1
+    for suffix, columns in (("v", {"probe_a": va, "probe_b": vb}), ("i", {"probe_i": np.full_like(loop, 1 - 1e-9)})):
+        names = ["frequency"]
+        data = [frequency]
+        for name, value in columns.items():
+            names += [name, name]
+            data += [np.real(value), np.imag(value)]
+        with open(os.path.join(folder, f"{phase}_{suffix}.dat"), "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            for row in np.column_stack(data):
+                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def stability_folder(tmp_path, second_poles, outputs):
+    phases = ["integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer"]
+    for phase, second in zip(phases, second_poles):
+        write_loop(str(tmp_path), phase, 1e4, 100.0, second)
+    lines = ["supply_v = 1.8"] + [f"out_{phase}_v = {level}" for phase, level in zip(phases, outputs)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [(1e6, 3e6), (3e6, 1e6)])
+def test_stability_takes_worst_phase(tmp_path, order):
+    stability_folder(tmp_path, [order[0], order[1], 3e6, 3e6], [0.45] * 4)
+    result = measure.stability(str(tmp_path))
+    assert result["pm_integrator_deg"] == pytest.approx(51.8, abs=0.7)
+    assert result["pm_readout_deg"] > 70
+
+
+def test_stability_output_out_of_range_fails(tmp_path):
+    stability_folder(tmp_path, [3e6] * 4, [0.45, 1.6, 0.45, 0.45])
+    with pytest.raises(measure.MeasureError):
+        measure.stability(str(tmp_path))
+
+
+def test_startup_bias_that_never_starts_scores_full_error(tmp_path):
+    time = np.linspace(0, 80 * US, 8001)
+    leakage = np.full_like(time, 7e-12)
+    write_table(tmp_path / "startup.dat", {"time": time, "i(Vmeas_int)": leakage, "i(Vmeas_readout)": leakage})
+    (tmp_path / "run.log").write_text("ramp_end_us = 2\nwake_us = 53\n")
+    result = measure.startup(str(tmp_path))
+    assert result["settle_error_pct"] == 100.0
+    assert result["ibias_int_ua"] == pytest.approx(7e-6)
