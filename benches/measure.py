@@ -317,7 +317,7 @@ def startup(folder):
 
 STABILITY_PHASES = {
     "pm_integrator_deg": ("integrator_reset", "integrator_integrate"),
-    "pm_readout_deg": ("readout_zero", "readout_transfer"),
+    "pm_readout_deg": ("readout_zero", "readout_transfer", "readout_unloaded"),
 }
 
 

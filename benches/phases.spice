@@ -1,7 +1,7 @@
 * ============================================================================
 * phases.spice  Channel copies held in each feedback phase
 * ============================================================================
-* Four copies of the channel, one for each feedback phase, each with its own
+* Five copies of the channel, one for each feedback phase, each with its own
 * reference source so that they cannot couple. Each loop is broken at the
 * OTA's sense port by a 0 V probe and a current probe, both idle unless a
 * bench sets their AC level. The capacitive phases get a 1 Gohm DC path so
@@ -64,3 +64,17 @@ Cadc_rt    out_rt vref_rt 1p
 Rdc_rt     x_rt ro_out_rt 1G
 Rdc_p_rt   xchannel_rt.xreadout.p vref_rt 1G
 
+
+* ----------------------------------------------------------------------------
+* Readout, transfer phase with the hold capacitor open
+* ----------------------------------------------------------------------------
+Vvref_ru   vref_ru_source 0 DC 0.45 AC 0
+Rvref_ru   vref_ru_source vref_ru 1k
+Xchannel_ru vdd 0 in_ru in_ru x_ru x_sense_ru vref_ru low high low low
++           vint_ru ro_out_ru out_ru channel_open
+Vprobe_ru  x_sense_ru x_ru DC 0 AC 0
+Iprobe_ru  0 x_sense_ru DC 0 AC 0
+Cdet_ru    in_ru 0 5p
+Cadc_ru    out_ru vref_ru 1p
+Rdc_ru     x_ru ro_out_ru 1G
+Rdc_p_ru   xchannel_ru.xreadout.p vref_ru 1G

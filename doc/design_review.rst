@@ -47,7 +47,9 @@ taken into the design and the run or test that covers it.
        ``channel.spice``. Capacitive phases get a 1 Gohm DC path, and the
        OTA output is checked against its range before a margin is read.
      - ``stability`` opens each loop at ``in_sense`` or ``x_sense`` of
-       ``channel_open`` and prints ``out_PHASE_v``. ``measure.py`` refuses
+       ``channel_open`` in five phases (integrator reset and integrate,
+       readout zero, and transfer with the hold tracking and open) and
+       prints ``out_PHASE_v``. ``measure.py`` refuses
        a margin whose output lies outside 0.3 V to vdd - 0.35 V.
    * - DR-4
      - A one-cycle non-overlap left the readout OTA open loop for 1 to 2 us.

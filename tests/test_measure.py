@@ -277,7 +277,7 @@ def write_loop(folder, phase, gain_dc, pole, second_pole):
 
 
 def stability_folder(tmp_path, second_poles, outputs):
-    phases = ["integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer"]
+    phases = ["integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer", "readout_unloaded"]
     for phase, second in zip(phases, second_poles):
         write_loop(str(tmp_path), phase, 1e4, 100.0, second)
     lines = ["supply_v = 1.8"] + [f"out_{phase}_v = {level}" for phase, level in zip(phases, outputs)]
@@ -286,14 +286,19 @@ def stability_folder(tmp_path, second_poles, outputs):
 
 @pytest.mark.parametrize("order", [(1e6, 3e6), (3e6, 1e6)])
 def test_stability_takes_worst_phase(tmp_path, order):
-    stability_folder(tmp_path, [order[0], order[1], 3e6, 3e6], [0.45] * 4)
+    stability_folder(tmp_path, [order[0], order[1], 3e6, 3e6, 3e6], [0.45] * 5)
     result = measure.stability(str(tmp_path))
     assert result["pm_integrator_deg"] == pytest.approx(51.8, abs=0.7)
     assert result["pm_readout_deg"] > 70
 
 
+def test_stability_readout_worst_of_three_phases(tmp_path):
+    stability_folder(tmp_path, [3e6, 3e6, 3e6, 3e6, 1e6], [0.45] * 5)
+    assert measure.stability(str(tmp_path))["pm_readout_deg"] == pytest.approx(51.8, abs=0.7)
+
+
 def test_stability_output_out_of_range_fails(tmp_path):
-    stability_folder(tmp_path, [3e6] * 4, [0.45, 1.6, 0.45, 0.45])
+    stability_folder(tmp_path, [3e6] * 5, [0.45, 1.6, 0.45, 0.45, 0.45])
     with pytest.raises(measure.MeasureError):
         measure.stability(str(tmp_path))
 
