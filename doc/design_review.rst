@@ -91,8 +91,9 @@ taken into the design and the run or test that covers it.
    * - DR-10
      - The half-size reset dummy assumed an even charge split.
      - minor
-     - The dummy is sized from the simulated split (about 50% on in,
-       dummy W = 1.0 um against a 2 um switch).
+     - The dummy is sized from the simulated split (about 50% on in, from
+       a block-level sweep of the dummy on the integrator schematic), so
+       the dummy is W = 1.0 um against a 2 um switch.
      - ``offset`` (``zero_output_pct``) at every corner and 20 mismatch
        samples.
 

@@ -6,7 +6,9 @@ Design Failures
 ===============
 
 Each failure met while the channel was designed is listed with its cause and
-its fix.
+its fix. The figures in this log come from block-level ngspice runs on the
+schematic, made while each block was sized and not kept as benches. The
+figures that stand for the design are those of ``signoff run`` in the README.
 
 1 Blocks
 --------
