@@ -2,13 +2,8 @@
 # ============================================================================
 # measure.py  Channel figures from bench waveforms
 # ============================================================================
-"""Figures of the channel benches, read from the files that the decks write.
-
-Run as `python3 benches/measure.py BENCH [FOLDER]`, where FOLDER defaults to
-$SIGNOFF_DIR. Every figure is printed as `name = value`. Any missing file,
-column, edge or value stops the script with a non-zero exit, so a broken
-run never prints a figure.
-"""
+"""A missing file, column, edge or value stops the script with a non-zero
+exit, so a broken run never prints a figure."""
 
 import math
 import os
@@ -319,6 +314,14 @@ STABILITY_PHASES = {
     "pm_integrator_deg": ("integrator_reset", "integrator_integrate"),
     "pm_readout_deg": ("readout_zero", "readout_transfer", "readout_unloaded"),
 }
+# file tag of each phase copy in benches/phases.spice
+PHASE_TAGS = {
+    "integrator_reset": "ir",
+    "integrator_integrate": "ii",
+    "readout_zero": "rz",
+    "readout_transfer": "rt",
+    "readout_unloaded": "ru",
+}
 
 
 OUTPUT_LOW = 0.3           # V above vss
@@ -337,8 +340,9 @@ def stability(folder):
             level = figure(figures, f"out_{phase}_v")
             if not OUTPUT_LOW <= level <= supply - OUTPUT_HEADROOM:
                 raise MeasureError(f"{phase}: OTA output at {level:.3f} V, outside its range")
-            voltage_run = read_table(os.path.join(folder, f"{phase}_v.dat"))
-            current_run = read_table(os.path.join(folder, f"{phase}_i.dat"))
+            tag = PHASE_TAGS[phase]
+            voltage_run = read_table(os.path.join(folder, f"loop_{tag}_v.dat"))
+            current_run = read_table(os.path.join(folder, f"loop_{tag}_i.dat"))
             frequency = np.real(column(voltage_run, "frequency"))
             margin, crossing = phase_margin(frequency, tian_loop_gain(voltage_run, current_run))
             results[f"pm_{phase}_deg"] = margin

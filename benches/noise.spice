@@ -12,12 +12,12 @@ Column front end noise bench
 op
 
 * Reset: noise across Cint when the reset switch opens
-noise v(vint_ir, in_ir) Vvref_ir dec 10 10 1g
+noise v(vint_ir, fb_ir) Vvref_ir dec 10 10 1g
 let noise_integrator_reset_uv = onoise_total * 1e6
 echo "noise_integrator_reset_uv = $&noise_integrator_reset_uv"
 
 * Integration: OTA noise times the Cdet noise gain
-noise v(vint_ii, in_ii) Vvref_ii dec 10 10k 1g
+noise v(vint_ii, fb_ii) Vvref_ii dec 10 10k 1g
 let noise_integrator_integrate_uv = onoise_total * 1e6
 echo "noise_integrator_integrate_uv = $&noise_integrator_integrate_uv"
 

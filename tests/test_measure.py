@@ -270,7 +270,8 @@ def write_loop(folder, phase, gain_dc, pole, second_pole):
         for name, value in columns.items():
             names += [name, name]
             data += [np.real(value), np.imag(value)]
-        with open(os.path.join(folder, f"{phase}_{suffix}.dat"), "w") as handle:
+        tag = measure.PHASE_TAGS[phase]
+        with open(os.path.join(folder, f"loop_{tag}_{suffix}.dat"), "w") as handle:
             handle.write(" ".join(names) + "\n")
             for row in np.column_stack(data):
                 handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
