@@ -105,6 +105,12 @@ figures that stand for the design are those of ``signoff run`` in the README.
      - Power-down current read 6.2 nA instead of 0.46 nA.
      - The averaging window caught the gate charge of the wake edge.
      - The window ends 10 ns before the edge.
+   * - stability
+     - The loop over the phase copies wrote no files and left every probe
+       idle.
+     - ngspice reads ``$phase.dat`` and ``@vprobe_$phase[acmag]`` as other
+       variable names.
+     - The variable is written ``{$phase}`` inside a longer word.
    * - noise
      - Every .noise analysis aborted.
      - The reference sources used as noise inputs had no AC value.
