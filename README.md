@@ -49,7 +49,7 @@ The powered-down figure covers the analog front end only. The sequencer runs in 
 | Held output at 10 nA with dark current (mV) | 498.0 | 441.9 | 605.1 |
 | Smallest and largest ro_out over a frame (V) | 0.437, 0.968 | 0.436, 0.904 | 0.435, 1.102 |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row is met, and what stays open is listed in signoff/pending (the real-number model, the sequencer bench and flow, the drawn core, the datasheet and the sequencer's own supply current). A whole `signoff run` took 7 min 38 s on 8 cores (41 CPU-minutes), and the longest single ngspice run, the transfer bench, about 2 min 10 s. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 475 s on this machine.
+The verdict of that run is SIGNOFF OPEN: every transistor row is met, and what stays open is listed in signoff/pending (the real-number model, the sequencer bench and flow, the drawn core, the datasheet and the sequencer's own supply current). A whole `signoff run` took 7 min 38 s on 8 cores (41 CPU-minutes), and the longest single ngspice run, the transfer bench, about 2 min 10 s. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 441 to 475 s over three runs on this machine.
 
 ## 2 Use
 
