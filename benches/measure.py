@@ -310,6 +310,9 @@ def startup(folder):
     return results
 
 
+LOOP_PHASES = {
+    "phase_margin_deg": ("integrator_reset", "integrator_integrate"),
+}
 STABILITY_PHASES = {
     "pm_integrator_deg": ("integrator_reset", "integrator_integrate"),
     "pm_readout_deg": ("readout_zero", "readout_transfer", "readout_unloaded"),
@@ -328,28 +331,40 @@ OUTPUT_LOW = 0.3           # V above vss
 OUTPUT_HEADROOM = 0.35     # V below vdd
 
 
-def stability(folder):
-    """Worst phase margin of each OTA. A loop whose OTA output sits outside
-    its range has no valid margin, so it stops the figure."""
+def phase_loop(folder, phase, results):
+    """Margin and crossing of one phase copy. A loop whose OTA output sits
+    outside its range has no valid margin, so it stops the figure."""
     figures = read_figures(os.path.join(folder, "run.log"))
     supply = figure(figures, "supply_v")
+    level = figure(figures, f"out_{phase}_v")
+    if not OUTPUT_LOW <= level <= supply - OUTPUT_HEADROOM:
+        raise MeasureError(f"{phase}: OTA output at {level:.3f} V, outside its range")
+    tag = PHASE_TAGS[phase]
+    voltage_run = read_table(os.path.join(folder, f"loop_{tag}_v.dat"))
+    current_run = read_table(os.path.join(folder, f"loop_{tag}_i.dat"))
+    frequency = np.real(column(voltage_run, "frequency"))
+    margin, crossing = phase_margin(frequency, tian_loop_gain(voltage_run, current_run))
+    results[f"pm_{phase}_deg"] = margin
+    results[f"ugf_{phase}_mhz"] = crossing / 1e6
+    return margin, crossing
+
+
+def worst_margins(folder, groups):
+    """Worst phase margin of each group of phase copies."""
     results = {}
-    for name, phases in STABILITY_PHASES.items():
-        margins = []
-        for phase in phases:
-            level = figure(figures, f"out_{phase}_v")
-            if not OUTPUT_LOW <= level <= supply - OUTPUT_HEADROOM:
-                raise MeasureError(f"{phase}: OTA output at {level:.3f} V, outside its range")
-            tag = PHASE_TAGS[phase]
-            voltage_run = read_table(os.path.join(folder, f"loop_{tag}_v.dat"))
-            current_run = read_table(os.path.join(folder, f"loop_{tag}_i.dat"))
-            frequency = np.real(column(voltage_run, "frequency"))
-            margin, crossing = phase_margin(frequency, tian_loop_gain(voltage_run, current_run))
-            results[f"pm_{phase}_deg"] = margin
-            results[f"ugf_{phase}_mhz"] = crossing / 1e6
-            margins.append(margin)
+    for name, phases in groups.items():
+        margins = [phase_loop(folder, phase, results)[0] for phase in phases]
         results[name] = min(margins)
     return results
+
+
+def stability(folder):
+    return worst_margins(folder, STABILITY_PHASES)
+
+
+def loop(folder):
+    """The integrator OTA alone, in its reset and integrate loops."""
+    return worst_margins(folder, LOOP_PHASES)
 
 
 NOISE_PHASES = ("integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer", "hold")
@@ -372,6 +387,7 @@ BENCHES = {
     "wakeup": wakeup,
     "startup": startup,
     "stability": stability,
+    "loop": loop,
     "noise": noise,
 }
 

@@ -44,11 +44,4 @@ XMRD   in       reset_b in   vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.
 * ----------------------------------------------------------------------------
 XMC    in       power_down vref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire load estimate
-Cwire_in   in   vss 20f
-Cwire_vint vint vss 15f
-
 .ends integrator

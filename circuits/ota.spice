@@ -65,11 +65,4 @@ XMSM   mirror  pdb        vdd    vdd   sky130_fd_pr__pfet_01v8     W=0.42 L=0.15
 XMSBN  vbn     power_down vss    vss   sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMSCN  vcn     power_down vss    vss   sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire load estimate
-Cwire_fold1 fold1 vss 5f
-Cwire_fold2 fold2 vss 5f
-
 .ends ota
