@@ -38,6 +38,30 @@ module sequencer (
     logic [5:0] count, count_next;
 
     // ------------------------------------------------------------------------
+    // Reset and run synchronizers
+    // ------------------------------------------------------------------------
+    // rst_n clears every register at once, but its release and run both come
+    // from outside this clock domain, so each passes two flops first.
+    logic [1:0] reset_sync;
+    logic [1:0] run_sync;
+    logic       reset_n;
+    logic       run_synced;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) run_sync <= '0;
+        else          run_sync <= {run_sync[0], run};
+    end
+
+    assign run_synced = run_sync[1];
+
+    // ------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------
     always_comb begin
@@ -47,7 +71,7 @@ module sequencer (
         case (state)
             OFF: begin
                 count_next = '0;
-                if (run) state_next = WAKE;
+                if (run_synced) state_next = WAKE;
             end
 
             WAKE: begin
@@ -60,12 +84,12 @@ module sequencer (
             FRAME: begin
                 if (count == 6'(FRAME_LAST)) begin
                     count_next = '0;
-                    if (!run) state_next = DRAIN;
+                    if (!run_synced) state_next = DRAIN;
                 end
             end
 
             DRAIN: begin
-                if (run) begin
+                if (run_synced) begin
                     state_next = FRAME;
                     count_next = '0;
                 end else if (count == 6'(DRAIN_LAST)) begin
@@ -84,8 +108,8 @@ module sequencer (
     // ------------------------------------------------------------------------
     // State and registered outputs
     // ------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state            <= OFF;
             count            <= '0;
             power_down       <= 1'b1;
