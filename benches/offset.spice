@@ -2,8 +2,9 @@ Column front end offset bench
 * ============================================================================
 * offset.spice  Held output at zero input
 * ============================================================================
-* Zero input: no photocurrent and no dark current, with Cdet kept. One frame
-* starts at 7 us and is read at 70.5 us.
+* Zero input: no photocurrent and no dark current, with Cdet kept. Run rises
+* at 2.5 us and passes the reset and run synchronizers, so power_down is
+* released at 5 us. One frame starts at 9 us and is read at 72.5 us.
 .param dark_on = 0
 .include benches/fixture.spice
 
@@ -15,7 +16,7 @@ Vlight light 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 71u
+tran 10n 73u
 wrdata offset.dat v(out) v(vref) v(in) v(power_down) v(reset_integrator)
 .endc
 .end

@@ -2,12 +2,13 @@ Column front end wake-up bench
 * ============================================================================
 * wakeup.spice  Wake from power-down, first frames at 10 nA
 * ============================================================================
-* Powered down for 50 us, run rises at 49.5 us, power_down is released at
-* 50 us, and frames 1 to 3 start at 54, 118 and 182 us.
+* Powered down for 50 us. Run rises at 47.5 us, two and a half cycles ahead
+* of the release, because it passes the two-flop synchronizer. power_down is
+* released at 50 us, and frames 1 to 3 start at 54, 118 and 182 us.
 .param dark_on = 1
 .include benches/fixture.spice
 
-Vrun   run_source 0 PWL(0 0 49.5u 0 49.505u {vdd})
+Vrun   run_source 0 PWL(0 0 47.5u 0 47.505u {vdd})
 Vlight light 0 10
 
 .save v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
