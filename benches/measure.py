@@ -212,15 +212,17 @@ def tian_loop_gain(voltage_run, current_run):
 # Benches
 # ----------------------------------------------------------------------------
 TRANSFER_CURRENTS = [0.0, 2e-9, 4e-9, 6e-9, 8e-9, 10e-9]
+SETTLING_FRAMES = 1        # first frame after wake, discarded
 
 
 def transfer(folder):
     table = read_table(os.path.join(folder, "transfer.dat"))
     time = column(table, "time")
     starts = frame_starts(table)
-    if len(starts) < len(TRANSFER_CURRENTS):
-        raise MeasureError(f"{len(starts)} frames, transfer needs {len(TRANSFER_CURRENTS)}")
-    starts = starts[:len(TRANSFER_CURRENTS)]
+    needed = SETTLING_FRAMES + len(TRANSFER_CURRENTS)
+    if len(starts) < needed:
+        raise MeasureError(f"{len(starts)} frames, transfer needs {needed}")
+    starts = starts[SETTLING_FRAMES:needed]
     held = held_outputs(table, starts)
     slope, inl = endpoint_line(TRANSFER_CURRENTS, held)
 

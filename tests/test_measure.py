@@ -15,6 +15,7 @@ import measure  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
 US = 1e-6
+RELEASE = 5 * US           # power_down release after the reset and run synchronizers
 
 
 # ----------------------------------------------------------------------------
@@ -58,7 +59,8 @@ def channel_run(release, frames, held, vsum_cycle49=None, supply=None, step=0.05
     for k, start in enumerate(starts):
         out = np.where(time >= start + 60 * US, 0.45 + held[k], out)
         if vsum_cycle49 is not None:
-            window = (time >= start + 49 * US) & (time <= start + 50 * US)
+            # half a step of margin, so rounding of the grid never drops an end sample
+            window = (time >= start + 49 * US - step / 2) & (time <= start + 50 * US + step / 2)
             vsum = np.where(window, 0.45 + vsum_cycle49[k], vsum)
     columns = {
         "time": time,
@@ -147,14 +149,20 @@ def test_tian_loop_gain_with_loading():
 # ----------------------------------------------------------------------------
 # Benches on synthetic runs
 # ----------------------------------------------------------------------------
+def transfer_run(folder, settling, held, moves=None, settling_move=0.0):
+    """Release at 5 us, one settling frame, then a frame at each current."""
+    vsum = None if moves is None else [settling_move] + moves
+    columns, _ = channel_run(RELEASE, 1 + len(held), [settling] + held, vsum_cycle49=vsum)
+    write_table(folder / "transfer.dat", columns)
+    return measure.transfer(str(folder))
+
+
 def test_transfer_known_answers(tmp_path):
     currents = measure.TRANSFER_CURRENTS
     held = [0.002 + 50e6 * i for i in currents]
     held[3] -= 0.0025                      # 0.5 % of the 0.5 V span
     moves = [0, 0, 0, 0, 0, -300e-6]
-    columns, _ = channel_run(10 * US, 6, held, vsum_cycle49=moves)
-    write_table(tmp_path / "transfer.dat", columns)
-    result = measure.transfer(str(tmp_path))
+    result = transfer_run(tmp_path, 0.002, held, moves)
     assert result["transimpedance_mohm"] == pytest.approx(50.0, rel=1e-3)
     assert result["inl_pct"] == pytest.approx(0.5, rel=1e-2)
     assert result["input_move_uv"] == pytest.approx(300, rel=1e-2)
@@ -162,23 +170,34 @@ def test_transfer_known_answers(tmp_path):
     assert result["ro_out_max_v"] == pytest.approx(0.75, abs=2e-3)
 
 
+def test_transfer_skips_settling_frame(tmp_path):
+    held = [0.002 + 50e6 * i for i in measure.TRANSFER_CURRENTS]
+    moves = [0, 0, 0, 0, 0, -300e-6]
+    (tmp_path / "settled").mkdir()
+    (tmp_path / "wrong").mkdir()
+    settled = transfer_run(tmp_path / "settled", held[0], held, moves)
+    wrong = transfer_run(tmp_path / "wrong", 0.2, held, moves, settling_move=-800e-6)
+    assert wrong == pytest.approx(settled, rel=1e-9)
+    assert wrong["dark_output_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert wrong["input_move_uv"] == pytest.approx(300, rel=1e-2)
+
+
 def test_transfer_reads_falling_reset_edges(tmp_path):
     # Reading at rising edges would land 51 us late, in the next frame's hold.
     held = [0.1 * k for k in range(6)]
-    columns, _ = channel_run(10 * US, 6, held)
-    write_table(tmp_path / "transfer.dat", columns)
-    assert measure.transfer(str(tmp_path))["transimpedance_mohm"] == pytest.approx(50.0, rel=1e-3)
+    assert transfer_run(tmp_path, 0.0, held)["transimpedance_mohm"] == pytest.approx(50.0, rel=1e-3)
 
 
-def test_transfer_too_few_frames_fails(tmp_path):
-    columns, _ = channel_run(10 * US, 5, [0.0] * 5)
+def test_transfer_without_settling_frame_fails(tmp_path):
+    # Six frames are the six currents alone, with no frame to discard.
+    columns, _ = channel_run(RELEASE, 6, [0.1 * k for k in range(6)])
     write_table(tmp_path / "transfer.dat", columns)
     with pytest.raises(measure.MeasureError):
         measure.transfer(str(tmp_path))
 
 
 def test_offset_sign_kept(tmp_path):
-    columns, _ = channel_run(10 * US, 1, [-0.004])
+    columns, _ = channel_run(RELEASE, 1, [-0.004])
     write_table(tmp_path / "offset.dat", columns)
     assert measure.offset(str(tmp_path))["zero_output_pct"] == pytest.approx(-0.8, rel=1e-3)
 
@@ -247,7 +266,7 @@ def test_missing_figure_in_log_fails(tmp_path):
 def test_command_line_exit_codes(tmp_path, capsys):
     assert measure.main(["transfer", str(tmp_path)]) == 1
     assert measure.main(["nobench", str(tmp_path)]) == 2
-    columns, _ = channel_run(10 * US, 1, [0.001])
+    columns, _ = channel_run(RELEASE, 1, [0.001])
     write_table(tmp_path / "offset.dat", columns)
     assert measure.main(["offset", str(tmp_path)]) == 0
     assert "zero_output_pct = 0.2" in capsys.readouterr().out
