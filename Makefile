@@ -59,7 +59,7 @@ CROSSING_JOBS     := 4
 # the machine, whatever -j the caller gives, and -k lets every case run
 # before a failed one stops the target. The transfer case is the longest and
 # goes first.
-crossings: rtl
+crossings: rtl layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@start=$$(date +%s); \
