@@ -25,7 +25,6 @@ READ_CYCLE = 63.5          # held output read in the middle of cycle 63
 MOVE_CYCLE = 49            # input node averaged over cycle 49
 FRAME_CYCLES = 64
 FULL_SCALE = 0.5           # V
-TRANSIMPEDANCE_NOMINAL = 50e6
 
 
 # ----------------------------------------------------------------------------
@@ -352,18 +351,27 @@ def stability(folder):
     return results
 
 
-NOISE_PHASES = ("integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer", "hold")
+NOISE_PHASES = ("reset_release", "integration_end", "hold")
 
 
 def noise(folder):
+    """Sampled noise of each phase at the held output, root-sum-square, and
+    referred to the input through the transimpedance that the bench takes
+    from Cint at its corner."""
     figures = read_figures(os.path.join(folder, "run.log"))
+    transimpedance = figure(figures, "noise_transimpedance_mohm") * 1e6
+    if not transimpedance > 0:
+        raise MeasureError(f"transimpedance {transimpedance:g} ohm is not positive")
+    results = {}
     total = 0.0
     for phase in NOISE_PHASES:
         sigma = figure(figures, f"noise_{phase}_uv") * 1e-6
         if sigma < 0:
             raise MeasureError(f"negative noise in phase {phase}")
+        results[f"noise_{phase}_pa"] = sigma / transimpedance * 1e12
         total += sigma ** 2
-    return {"input_noise_pa": math.sqrt(total) / TRANSIMPEDANCE_NOMINAL * 1e12}
+    results["input_noise_pa"] = math.sqrt(total) / transimpedance * 1e12
+    return results
 
 
 BENCHES = {

@@ -208,11 +208,39 @@ def test_startup_worst_of_both_outputs(tmp_path):
         assert measure.startup(str(folder))["settle_error_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
+def noise_case(folder, replace=None):
+    with open(os.path.join(CASES, "noise.log")) as handle:
+        lines = handle.read().splitlines()
+    if replace:
+        old, new = replace
+        lines = [new if line.startswith(old) else line for line in lines]
+    (folder / "run.log").write_text("\n".join(line for line in lines if line) + "\n")
+
+
 def test_noise_adds_phases_in_power(tmp_path):
-    lines = [f"noise_{phase}_uv = 30" for phase in measure.NOISE_PHASES]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    expected = math.sqrt(5) * 30e-6 / 50e6 * 1e12
-    assert measure.noise(str(tmp_path))["input_noise_pa"] == pytest.approx(expected)
+    noise_case(tmp_path)
+    results = measure.noise(str(tmp_path))
+    assert results["input_noise_pa"] == pytest.approx(130e-6 / 65e6 * 1e12)
+    assert results["noise_reset_release_pa"] == pytest.approx(30e-6 / 65e6 * 1e12)
+    assert results["noise_hold_pa"] == pytest.approx(120e-6 / 65e6 * 1e12)
+
+
+@pytest.mark.parametrize("name, line", [("noise_hold_uv", ""),
+                                        ("noise_transimpedance_mohm", ""),
+                                        ("noise_reset_release_uv", "noise_reset_release_uv = nan")])
+def test_noise_missing_or_garbled_figure_fails(tmp_path, name, line):
+    noise_case(tmp_path, (name, line))
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("line", ["noise_integration_end_uv = -40",
+                                  "noise_transimpedance_mohm = -65",
+                                  "noise_transimpedance_mohm = 0"])
+def test_noise_negative_figure_fails(tmp_path, line):
+    noise_case(tmp_path, (line.split()[0], line))
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
 
 
 # ----------------------------------------------------------------------------
@@ -312,3 +340,4 @@ def test_startup_bias_that_never_starts_scores_full_error(tmp_path):
     result = measure.startup(str(tmp_path))
     assert result["settle_error_pct"] == 100.0
     assert result["ibias_int_ua"] == pytest.approx(7e-6)
+
