@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/frontend.toml
 CHANNEL_BENCHES := transfer offset wakeup
 PYTHON ?= python3
 
-.PHONY: all rtl channel signoff unit test clean
+.PHONY: all rtl channel edge-charge signoff unit test clean
 
 all: rtl
 
@@ -25,6 +25,13 @@ channel: rtl
 	set -e; for bench in $(CHANNEL_BENCHES); do \
 	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt; \
 	done
+
+# ----------------------------------------------------------------------------
+# Off-switch leakage at the ro_out edges, fast corner
+# ----------------------------------------------------------------------------
+# Kept out of signoff/ so that CI does not run it at every corner.
+edge-charge: rtl
+	signoff sim edge/edge.toml edge_charge --corner fast --schematic
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

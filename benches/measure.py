@@ -374,6 +374,46 @@ def noise(folder):
     return results
 
 
+# ----------------------------------------------------------------------------
+# Off-switch leakage while ro_out is under the switched-node floor
+# ----------------------------------------------------------------------------
+SWITCHED_FLOOR = 0.45      # V
+GATE_OFF = 0.1             # V
+FRAME_START = 7e-6
+UNIT_CAPACITANCE = 0.88e-12    # cap_mim_m3_1 unit at ff, its smallest
+CADC = 1e-12
+EDGE_NODES = {"x": "phi_z1", "p": "phi_z1", "out": "phi_top"}
+
+
+def edge_charge(folder):
+    """Charge moved by the off NMOS switches of the floating nodes while
+    ro_out is under the floor, and the held-output error it can make. Channel
+    and junction currents are added in magnitude, so the error is a bound."""
+    table = read_table(os.path.join(folder, "edge_charge.dat"))
+    time = column(table, "time")
+    frame = time >= FRAME_START
+    if not np.any(frame):
+        raise MeasureError("run ends before the frame")
+    ro_out = column(table, "ro_out")
+    under = frame & (ro_out < SWITCHED_FLOOR)
+    results = {"edge_ro_out_min_v": float(np.min(ro_out[frame])),
+               "edge_under_floor_ns": float(np.sum(np.diff(time)[under[:-1]])) * 1e9}
+    charges = {}
+    for node, gate in EDGE_NODES.items():
+        window = under & (column(table, gate) < GATE_OFF)
+        charge = 0.0
+        for current in ("id", "ibd"):
+            moved = np.where(window, np.abs(column(table, f"{node}_{current}")), 0.0)
+            charge += float(np.sum(0.5 * (moved[1:] + moved[:-1]) * np.diff(time)))
+        charges[node] = charge
+        results[f"edge_charge_{node}_ac"] = charge * 1e18
+    error = ((charges["x"] + charges["p"]) / UNIT_CAPACITANCE
+             + charges["out"] / (2 * UNIT_CAPACITANCE + CADC))
+    results["edge_error_uv"] = error * 1e6
+    results["edge_error_pct"] = error / FULL_SCALE * 100
+    return results
+
+
 BENCHES = {
     "transfer": transfer,
     "offset": offset,
@@ -381,6 +421,7 @@ BENCHES = {
     "startup": startup,
     "stability": stability,
     "noise": noise,
+    "edge_charge": edge_charge,
 }
 
 

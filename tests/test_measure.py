@@ -341,3 +341,36 @@ def test_startup_bias_that_never_starts_scores_full_error(tmp_path):
     assert result["settle_error_pct"] == 100.0
     assert result["ibias_int_ua"] == pytest.approx(7e-6)
 
+
+# ----------------------------------------------------------------------------
+# Edge charge
+# ----------------------------------------------------------------------------
+def edge_run(path, drop=None):
+    time = np.linspace(0, 20 * US, 20001)
+    dip = (time >= 10 * US) & (time < 10.1 * US)
+    columns = {"time": time, "ro_out": np.where(dip, 0.43, 0.5),
+               "phi_z1": np.where(time < 10.05 * US, VDD, 0.0), "phi_top": np.zeros_like(time)}
+    for node in ("x", "p", "out"):
+        columns[f"{node}_id"] = np.full_like(time, 1e-9)
+        columns[f"{node}_ibd"] = np.full_like(time, -1e-9 if node == "p" else 0.0)
+    if drop:
+        del columns[drop]
+    write_table(path / "edge_charge.dat", columns)
+
+
+def test_edge_charge_counts_off_switches_under_floor(tmp_path):
+    edge_run(tmp_path)
+    results = measure.edge_charge(str(tmp_path))
+    assert results["edge_ro_out_min_v"] == pytest.approx(0.43)
+    assert results["edge_under_floor_ns"] == pytest.approx(100, rel=0.02)
+    assert results["edge_charge_x_ac"] == pytest.approx(50, rel=0.02)
+    assert results["edge_charge_p_ac"] == pytest.approx(100, rel=0.02)
+    assert results["edge_charge_out_ac"] == pytest.approx(100, rel=0.02)
+    error = 150e-18 / 0.88e-12 + 100e-18 / 2.76e-12
+    assert results["edge_error_uv"] == pytest.approx(error * 1e6, rel=0.02)
+
+
+def test_edge_charge_missing_current_fails(tmp_path):
+    edge_run(tmp_path, drop="p_ibd")
+    with pytest.raises(measure.MeasureError):
+        measure.edge_charge(str(tmp_path))
