@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-plot channel signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl layout layout-plot channel edge-charge signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl layout
 
@@ -80,6 +80,13 @@ build/crossings/%.txt: FORCE
 	fi
 
 FORCE:
+
+# ----------------------------------------------------------------------------
+# Off-switch leakage at the ro_out edges, fast corner
+# ----------------------------------------------------------------------------
+# Kept out of signoff/ so that CI does not run it at every corner.
+edge-charge: rtl
+	signoff sim edge/edge.toml edge_charge --corner fast --schematic
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -25,7 +25,6 @@ READ_CYCLE = 63.5          # held output read in the middle of cycle 63
 MOVE_CYCLE = 49            # input node averaged over cycle 49
 FRAME_CYCLES = 64
 FULL_SCALE = 0.5           # V
-TRANSIMPEDANCE_NOMINAL = 50e6
 
 
 # ----------------------------------------------------------------------------
@@ -369,18 +368,67 @@ def loop(folder):
     return worst_margins(folder, LOOP_PHASES)
 
 
-NOISE_PHASES = ("integrator_reset", "integrator_integrate", "readout_zero", "readout_transfer", "hold")
+NOISE_PHASES = ("reset_release", "integration_end", "hold")
 
 
 def noise(folder):
+    """Sampled noise of each phase at the held output, root-sum-square, and
+    referred to the input through the transimpedance that the bench takes
+    from Cint at its corner."""
     figures = read_figures(os.path.join(folder, "run.log"))
+    transimpedance = figure(figures, "noise_transimpedance_mohm") * 1e6
+    if not transimpedance > 0:
+        raise MeasureError(f"transimpedance {transimpedance:g} ohm is not positive")
+    results = {}
     total = 0.0
     for phase in NOISE_PHASES:
         sigma = figure(figures, f"noise_{phase}_uv") * 1e-6
         if sigma < 0:
             raise MeasureError(f"negative noise in phase {phase}")
+        results[f"noise_{phase}_pa"] = sigma / transimpedance * 1e12
         total += sigma ** 2
-    return {"input_noise_pa": math.sqrt(total) / TRANSIMPEDANCE_NOMINAL * 1e12}
+    results["input_noise_pa"] = math.sqrt(total) / transimpedance * 1e12
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Off-switch leakage while ro_out is under the switched-node floor
+# ----------------------------------------------------------------------------
+SWITCHED_FLOOR = 0.45      # V
+GATE_OFF = 0.1             # V
+FRAME_START = 7e-6
+UNIT_CAPACITANCE = 0.88e-12    # cap_mim_m3_1 unit at ff, its smallest
+CADC = 1e-12
+EDGE_NODES = {"x": "phi_z1", "p": "phi_z1", "out": "phi_top"}
+
+
+def edge_charge(folder):
+    """Charge moved by the off NMOS switches of the floating nodes while
+    ro_out is under the floor, and the held-output error it can make. Channel
+    and junction currents are added in magnitude, so the error is a bound."""
+    table = read_table(os.path.join(folder, "edge_charge.dat"))
+    time = column(table, "time")
+    frame = time >= FRAME_START
+    if not np.any(frame):
+        raise MeasureError("run ends before the frame")
+    ro_out = column(table, "ro_out")
+    under = frame & (ro_out < SWITCHED_FLOOR)
+    results = {"edge_ro_out_min_v": float(np.min(ro_out[frame])),
+               "edge_under_floor_ns": float(np.sum(np.diff(time)[under[:-1]])) * 1e9}
+    charges = {}
+    for node, gate in EDGE_NODES.items():
+        window = under & (column(table, gate) < GATE_OFF)
+        charge = 0.0
+        for current in ("id", "ibd"):
+            moved = np.where(window, np.abs(column(table, f"{node}_{current}")), 0.0)
+            charge += float(np.sum(0.5 * (moved[1:] + moved[:-1]) * np.diff(time)))
+        charges[node] = charge
+        results[f"edge_charge_{node}_ac"] = charge * 1e18
+    error = ((charges["x"] + charges["p"]) / UNIT_CAPACITANCE
+             + charges["out"] / (2 * UNIT_CAPACITANCE + CADC))
+    results["edge_error_uv"] = error * 1e6
+    results["edge_error_pct"] = error / FULL_SCALE * 100
+    return results
 
 
 BENCHES = {
@@ -391,6 +439,7 @@ BENCHES = {
     "stability": stability,
     "loop": loop,
     "noise": noise,
+    "edge_charge": edge_charge,
 }
 
 
