@@ -128,3 +128,86 @@ design as it now stands.
        the routed sequencer's leakage and clock current added to
        ``idd_pd_na``, once the flow exists.
      - ``signoff/pending`` row ``sequencer_power_down_current``.
+
+3 Third Review of the Plan
+--------------------------
+
+The sections of the plan on the sequencer, the model, the layout and the
+crossings were read again before they were built. The table gives each case
+and where the design stands on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Every cell whose clock pin toggles on 5 ns edges draws tens of
+       nanoamperes at the fast corner, so an ungated sequencer clock breaks
+       the power-down row.
+     - serious
+     - The clock is to enter through one 2-input gate held off by the
+       asynchronous enable, with the run synchronizer and the kit's clock
+       gate behind it. Not built yet.
+     - ``signoff/pending`` row ``sequencer_power_down_current``.
+   * - R3-2
+     - A model of affine stages with scalar gains has zero endpoint
+       nonlinearity by construction.
+     - serious
+     - Stage tables of five or more levels from block sweeps, with a wake
+       term. Not built yet.
+     - ``signoff/pending`` rows ``channel_model`` and
+       ``frontend:spec:model_gain``.
+   * - R3-3
+     - Tian's method is an AC run about an operating point, where a
+       co-simulated sequencer has seen no clock edge.
+     - serious
+     - Already so in the design. The ``stability``, ``loop`` and
+       ``noise`` benches drive the phase pins from DC levels through the
+       blocks' own inverters, and no sequencer is present in them.
+     - ``benches/phases.spice`` and ``benches/loop.spice`` tie
+       reset_integrator, zero and sample to the low and high rails.
+   * - R3-4
+     - Measured from run, wake-up takes 6 to 7 us.
+     - minor
+     - The wake row starts at the release of power_down, as the
+       specification states. The delay from run is to be given in the
+       datasheet.
+     - ``wakeup`` (``wake_start_us``); ``signoff/pending`` row
+       ``datasheet``.
+   * - R3-5
+     - With the routed sequencer on transistors the wakeup run becomes the
+       longest.
+     - minor
+     - The powered-down lead-in is kept to the 10 us window and its
+       settling. Not built yet.
+     - ``signoff/pending`` row ``sequencer_power_down_current``.
+   * - R3-6
+     - The 0 nA transfer point was the first frame after wake, up to 1% off
+       steady state, which tilts the endpoint line.
+     - minor
+     - One discarded settling frame before the 0 nA frame. ``transfer()``
+       needs seven frames and uses the last six.
+     - ``transfer``; ``tests/test_measure.py``
+       (``test_transfer_skips_settling_frame``,
+       ``test_transfer_without_settling_frame_fails``).
+   * - R3-7
+     - With Cadc on out, the top switch's level-dependent charge passes to
+       the held value in full, so the hold instant is the top switch's
+       opening.
+     - minor
+     - No circuit change. The hold instant is the opening of the top
+       switch, and its level-dependent charge is part of every held value
+       that the transfer run reads.
+     - ``transfer`` (``inl_pct``, ``transimpedance_mohm``).
+   * - R3-8
+     - The flow bench reads its own slack and violations.
+     - minor
+     - Not taken. The logic is judged by the locked command-bench rows of
+       the flow. Not built yet.
+     - ``signoff/pending`` rows ``frontend:spec:sequencer_routing`` and
+       the four slack rows.

@@ -76,7 +76,50 @@ figures that stand for the design are those of ``signoff run`` in the README.
      - The previous held value shared its charge with ro_out.
      - 200 kohm res_high_po in series with the top gate.
 
-2 Benches
+2 Drawn Integrator Core
+-----------------------
+
+These failures were met while ``layout/integrator.tcl`` was drawn. Each was
+found by Magic's full DRC on the built GDS or by ``signoff run
+signoff/integrator.toml`` (DRC, LVS and extraction), and each fix is in the
+script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Check
+     - Failure
+     - Cause
+     - Fix
+   * - DRC
+     - Metal1 minimum area (met1.6) on 16 devices.
+     - The generator's lower gate pad of an L = 0.15 um device is
+       0.29 x 0.23 um, under 0.083 um2, and only the upper pad is used.
+     - The unused lower pad of every short device is grown downwards.
+   * - DRC
+     - Latch-up distance (LU.2, LU.3): diffusion more than 15 um from a tap
+       in the middle of the mirror and sink rows.
+     - The tap rings alone were too far from the bottom of the 8 and
+       10.5 um devices once the track channels were inside the rings.
+     - A tap strip runs under every row, joined to its ring at both ends.
+   * - DRC
+     - MiM spacing to unrelated metal3 (capm.11) at the via3 of in.
+     - The in track ended 1.2 um from the bottom plate.
+     - The via3 moved to 1.8 um from the plate.
+   * - extraction
+     - 46 fF between in and vint, 4.6% of Cint, enough to pull the
+       typical transimpedance below its 48.5 Mohm limit.
+     - Magic's sky130A extraction orders the MiM plane after metal4, so
+       the metal4 strap over the whole top plate is counted against the
+       metal3 bottom plate on top of the device's own capacitance. Moving
+       the in track off the long spine changed it by only 1 fF.
+     - The top plate is contacted along one 0.22 um strip at its left edge
+       (``ccov +1``), so metal4 covers little of the plate. 4.5 fF remain
+       between in and vint, 0.45% of Cint. in is also kept off the spine,
+       labelled beside the capacitor.
+
+3 Benches
 ---------
 
 .. list-table::
@@ -115,3 +158,14 @@ figures that stand for the design are those of ``signoff run`` in the README.
      - Every .noise analysis aborted.
      - The reference sources used as noise inputs had no AC value.
      - ``AC 0`` on each reference source of the phase copies.
+   * - transfer
+     - The photocurrent stepped at cycle 59, 8 us into the integrator
+       reset, although the bench said 2 us.
+     - The deck's comment and its PWL times disagreed.
+     - The steps moved to cycle 53, 2 us into the reset.
+   * - ``tests/test_measure.py``
+     - With the release of power_down moved to 5 us, input_move read
+       296.25 uV against a known 300 uV in two synthetic runs.
+     - Rounding on the 0.05 us grid dropped an end sample of the cycle-49
+       window.
+     - The synthetic window keeps half a step of margin at each end.

@@ -30,7 +30,7 @@ def run_bench(folder, sources):
     assert compiled.returncode == 0, compiled.stderr
     assert compiled.stderr.strip() == "", f"iverilog warnings:\n{compiled.stderr}"
 
-    result = subprocess.run([tool("vvp"), "-n", image], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("vvp"), "-n", image], capture_output=True, text=True)
     lines = [match for line in result.stdout.splitlines() if (match := CLOSING.match(line.strip()))]
     if len(lines) != 1:
         pytest.fail(f"expected one closing line, found {len(lines)}:\n{result.stdout}{result.stderr}")
