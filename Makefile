@@ -40,7 +40,7 @@ layout-plot: layout
 # ----------------------------------------------------------------------------
 # Channel at the typical corner
 # ----------------------------------------------------------------------------
-channel: rtl
+channel: rtl layout
 	set -e; for bench in $(CHANNEL_BENCHES); do \
 	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt; \
 	done

@@ -211,3 +211,60 @@ and where the design stands on it.
        the flow. Not built yet.
      - ``signoff/pending`` rows ``frontend:spec:sequencer_routing`` and
        the four slack rows.
+
+4 Review of the First Landing
+-----------------------------
+
+The first landing was read as a designer would, with the netlists and the
+waveforms of the transfer and wakeup runs at each corner. The cases found
+there and their coverage are listed below. R3-3, R3-6 and R3-7 of the same
+reading are in the table of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - run entered the next-state logic directly and rst_n was released
+       asynchronously. With run from another clock domain a register could
+       go metastable and a frame could start short.
+     - serious
+     - Two-flop synchronizer on run, and a reset synchronizer asserted
+       asynchronously by rst_n and released through two flops, from which
+       every other register resets. power_down now falls on the third clock
+       edge after run, and the channel benches were retimed for it.
+     - ``tests/sequencer_sync_tb.sv`` through ``tests/test_sequencer.py``
+       (run raised at seven offsets within a period, reset asserted and
+       released mid-frame, and two broken copies that the bench must
+       reject). ``transfer``, ``offset`` and ``wakeup`` rows at every
+       corner.
+   * - L-2
+     - The noise estimate counted the transfer-phase noise on ro_out over
+       its whole band, though the hold term already holds it, and left out
+       the integrator OTA noise sampled on Cdet when reset opens.
+     - minor
+     - Each sampled noise is counted once, at the instant its node is left
+       floating, as the charge frozen there reaches the held output (reset
+       release, end of integration, top switch opening). Cint and the noise
+       gains are measured by AC runs at the corner being run, and the
+       reference's own noise is left out. The method is stated in
+       ``benches/noise.spice`` and the breakdown is in the README.
+     - ``noise`` at every corner (stretch row); ``tests/test_measure.py``
+       (``test_noise_*``).
+   * - L-3
+     - ro_out dips under the 0.45 V planned for switched nodes for tens of
+       ns at the zero edges.
+     - minor
+     - No circuit change. At the fast corner, the off switches on x and p
+       lose 0.014 aC each while ro_out is under 0.45 V, and the switch on
+       out 1.8 aC (almost all junction leakage that flows with or without
+       the dip), so the held output moves by 0.67 uV at most, 0.00013% of
+       full scale against a bound of 0.01%. ro_out fell to 0.4355 V in that
+       run, and no dip under 0.45 V appeared at the sample edges.
+     - ``make edge-charge`` (``edge/edge_charge.spice``, fast corner,
+       schematic); ``tests/test_measure.py`` (``test_edge_charge_*``).
