@@ -85,7 +85,7 @@ FORCE:
 # Off-switch leakage at the ro_out edges, fast corner
 # ----------------------------------------------------------------------------
 # Kept out of signoff/ so that CI does not run it at every corner.
-edge-charge: rtl
+edge-charge: rtl layout
 	signoff sim edge/edge.toml edge_charge --corner fast --schematic
 
 # ----------------------------------------------------------------------------
