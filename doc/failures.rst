@@ -114,10 +114,18 @@ script.
        the metal4 strap over the whole top plate is counted against the
        metal3 bottom plate on top of the device's own capacitance. Moving
        the in track off the long spine changed it by only 1 fF.
-     - The top plate is contacted along one 0.22 um strip at its left edge
-       (``ccov +1``), so metal4 covers little of the plate. 4.5 fF remain
-       between in and vint, 0.45% of Cint. in is also kept off the spine,
-       labelled beside the capacitor.
+     - The top plate is contacted along one 0.22 um strip at its edge
+       (``ccov``), so metal4 covers little of the plate. 4.5 fF remained
+       between in and vint, 0.45% of Cint. in is also kept off the spine
+       and labelled beside the capacitor.
+   * - LVS
+     - in and vint shorted once Cint moved above the NMOS row and in came
+       to its right edge on metal4.
+     - The generator draws the bottom plate's own metal4 strip along the
+       right edge whatever ``bconnect`` says, and the in strap crossed it.
+     - in reaches the top plate's contact strip over the top edge of the
+       plate. The move cut the cell from 15,400 to 12,800 um2, and in to
+       vint is now 6.9 fF.
 
 3 Benches
 ---------

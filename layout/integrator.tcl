@@ -370,43 +370,72 @@ foreach names [array names box_group] {
 # ----------------------------------------------------------------------------
 # Integrating capacitor
 # ----------------------------------------------------------------------------
-# Cint sits right of the NMOS row, next to the reset switch. Its metal3
-# bottom plate takes the vint track directly, and in reaches the metal4 top
-# plate through one via3 outside the bottom plate.
+# Cint sits above the right end of the NMOS row, beside the reset switch,
+# in the room the narrow pair group leaves. vint and in rise from their
+# tracks on metal2 just outside the NMOS ring. vint enters the metal3 bottom
+# plate, and in reaches the metal4 strap of the top plate through one via3
+# well clear of the plate.
+lassign $box_group(n) n_x1 n_y1 n_x2 n_y2
 set y_in   $track_y(n,lower,in)
 set y_vint $track_y(n,lower,vint)
-set mim_left [expr {$ring_right_edge(n) + 2.5}]
-set mim_x    [expr {$mim_left + 12.035}]
-set mim_y    [expr {$y_in - 1.0 + 11.305}]
-set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22.21 l 22.21 ccov +1}]
+
+# The top plate is contacted along one 0.22 um strip at its right edge,
+# because Magic counts metal4 over the bottom plate as extra capacitance
+# between in and vint on top of the device's own.
+set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22.21 l 22.21 ccov -1 bconnect 0}]
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcint {*}$p
 set cell [instance list celldef xcint]
 select cell xcint
 delete
+getcell $cell child 0 0 parent 0 0
+select cell ${cell}_0
+lassign [box values] bx1 by1 bx2 by2
+delete
+set mim_x [expr {$n_x2 - $bx2 / 200.0}]
+set mim_y [expr {$n_y2 + $group_gap - $by1 / 200.0}]
 getcell $cell child 0 0 parent [u $mim_x] [u $mim_y]
 select cell ${cell}_0
 identify xcint
+set mim_right  [expr {$mim_x + $bx2 / 200.0}]
+set mim_bottom [expr {$mim_y + $by1 / 200.0}]
+set mim_top    [expr {$mim_y + $by2 / 200.0}]
 
-rect metal3 $track_end(n,lower,vint) [expr {$y_vint - 0.2}] [expr {$mim_left + 1.0}] [expr {$y_vint + 0.2}]
-set x_via [expr {$mim_left - 1.8}]
-rect metal3 $track_end(n,lower,in) [expr {$y_in - 0.2}] $x_via [expr {$y_in + 0.2}]
-via3 $x_via $y_in
-rect metal4 $x_via [expr {$y_in - 0.2}] [expr {$mim_left + 1.5}] [expr {$y_in + 0.2}]
+set x_vint [expr {$n_x2 + 1.5}]
+set y_stub [expr {$mim_bottom + 2.0}]
+rect metal3 $track_end(n,lower,vint) [expr {$y_vint - 0.2}] $x_vint [expr {$y_vint + 0.2}]
+via2 $x_vint $y_vint
+rect metal2 [expr {$x_vint - 0.16}] $y_vint [expr {$x_vint + 0.16}] $y_stub
+via2 $x_vint $y_stub
+rect metal3 [expr {$mim_right - 1.0}] [expr {$y_stub - 0.2}] $x_vint [expr {$y_stub + 0.2}]
+
+# The generator leaves the bottom plate's own metal4 strip along the right
+# edge, so in comes over the top edge to the contact strip, which lies
+# 2.02 um inside the plate.
+set x_in      [expr {$n_x2 + 3.5}]
+set x_contact [expr {$mim_right - 2.02}]
+set y_route   [expr {$mim_top + 1.5}]
+rect metal3 $track_end(n,lower,in) [expr {$y_in - 0.2}] $x_in [expr {$y_in + 0.2}]
+via2 $x_in $y_in
+rect metal2 [expr {$x_in - 0.16}] $y_in [expr {$x_in + 0.16}] $y_route
+via2 $x_in $y_route
+via3 $x_in $y_route
+rect metal3 [expr {$x_in - 0.35}] [expr {$y_route - 0.2}] [expr {$x_in + 0.35}] [expr {$y_route + 0.2}]
+rect metal4 [expr {$x_contact - 0.2}] [expr {$y_route - 0.2}] $x_in [expr {$y_route + 0.2}]
+rect metal4 [expr {$x_contact - 0.2}] [expr {$mim_top - 1.0}] [expr {$x_contact + 0.2}] $y_route
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 set ports {vdd vss in in_sense vint vref ibias power_down reset_integrator}
-set spine_x(in)   [expr {$x_via - 0.6}]
-set spine_top(in) [expr {$y_in + 0.2}]
+set spine_x(in)   $x_in
+set spine_top(in) [expr {$y_route - 0.5}]
 set index 1
 foreach net $ports {
     set x $spine_x($net)
     set y $spine_top($net)
-    set layer [expr {$net eq "in" ? "metal3" : "metal2"}]
     box [u [expr {$x - 0.16}]] [u [expr {$y - 0.4}]] [u [expr {$x + 0.16}]] [u $y]
-    label $net c $layer
+    label $net c metal2
     port make $index
     incr index
 }
