@@ -54,18 +54,27 @@ CROSSING_BENCHES  := startup stability offset
 CROSSING_CASES    := transfer.fast_low_supply \
                      $(foreach corner,$(CROSSING_CORNERS),$(addsuffix .$(corner),$(CROSSING_BENCHES)))
 CROSSING_JOBS     := 4
+CROSSINGS_RUN     := build/crossings/run.txt
+CROSSINGS_TABLES  := doc/crossings_figures.rst
 
 # The cases run in a sub-make so that no more than four ngspice runs share
 # the machine, whatever -j the caller gives, and -k lets every case run
 # before a failed one stops the target. The transfer case is the longest and
-# goes first.
+# goes first. The second line of times is the CPU time of every case, so it
+# must run in the recipe's own shell and not in a pipe.
 crossings: rtl layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@start=$$(date +%s); \
+	echo "commit  $$(git describe --always --dirty)" > $(CROSSINGS_RUN); \
+	echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(CROSSINGS_RUN); \
 	$(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) crossing_cases; status=$$?; \
-	echo "crossings: $(words $(CROSSING_CASES)) cases in $$(( $$(date +%s) - start )) s" | tee build/crossings/time.txt; \
-	exit $$status
+	echo "wall    $$(( $$(date +%s) - start )) s" >> $(CROSSINGS_RUN); \
+	times >> $(CROSSINGS_RUN); \
+	cat $(CROSSINGS_RUN); \
+	[ $$status -eq 0 ] || exit $$status; \
+	$(PYTHON) crossings/tables.py --run $(CROSSINGS_RUN) --out $(CROSSINGS_TABLES) \
+	  $(sort $(CROSSING_CASES:%=build/crossings/%.txt))
 
 crossing_cases: $(CROSSING_CASES:%=build/crossings/%.txt)
 
