@@ -105,11 +105,12 @@ def read_run(path):
             elif line:
                 raise TableError(f"{path}:{number}: cannot parse '{line}'")
 
-    # The second times line holds the children of the shell, which ran every case.
     if missing := {"commit", "started", "wall"} - run.keys():
         raise TableError(f"{path}: no {', '.join(sorted(missing))}")
     if len(times) != 2:
         raise TableError(f"{path}: the two lines of times are missing")
+
+    # The second line of times holds the shell's children, which ran every case.
     children = times[1]
     run["cpu"] = (int(children[1]) * 60 + float(children[2])
                   + int(children[3]) * 60 + float(children[4]))
@@ -180,7 +181,7 @@ def build(cases, limits, corner_order, run):
         by_key[key] = case
 
     # Same points and figures across the corners of a bench
-    layout = {}
+    figure_names, plain_blocks = {}, {}
     for bench in benches:
         runs = [by_key[bench, corner] for corner in corners if (bench, corner) in by_key]
         points = list(runs[0]["points"])
@@ -192,10 +193,11 @@ def build(cases, limits, corner_order, run):
             for case in runs:
                 if lacking := [name for name in names if name not in case["points"][point]]:
                     raise TableError(f"{bench}.{case['corner']}: figure {', '.join(lacking)} is missing")
-            layout[bench, point] = names
+            figure_names[bench, point] = names
         plain = {tuple(case["plain"]) for case in runs}
         if len(plain) != 1:
             raise TableError(f"{bench}: the schematic blocks differ between corners")
+        plain_blocks[bench] = ", ".join(plain.pop()) or "none"
 
     locked = {corner["name"] for corner in limits.get("corner", [])}
     rows = crossing_rows(limits, benches)
@@ -268,13 +270,12 @@ def build(cases, limits, corner_order, run):
         "extracted layout.",
         "",
     ]
-    netlists = [[f"``{bench}``", ", ".join(by_key[next((bench, c) for c in corners if (bench, c) in by_key)]["plain"]) or "none"]
-                for bench in benches]
+    netlists = [[f"``{bench}``", plain_blocks[bench]] for bench in benches]
     out += list_table(["Bench", "Schematic blocks"], netlists, [30, 70])
 
-    out += ["The worst figure of each row that a crossing bench feeds is given below. A status "
-            "of met or missed is the verdict that ``signoff sim`` printed for the row at each "
-            "corner where its bench ran.", ""]
+    out += ["The worst figure of each row that a crossing bench feeds is given below. Unless a "
+            "note below the table says otherwise, the status is the verdict that ``signoff sim`` "
+            "printed for the row at each corner where its bench ran.", ""]
     out += list_table(["Row", "Limit", *corners, "Status"], results,
                       [22, 14, *[max(10, 50 // len(corners))] * len(corners), 14])
     out += [" ".join(notes), ""] if notes else []
@@ -293,7 +294,7 @@ def build(cases, limits, corner_order, run):
             at = f" at ``{point}``" if point else ""
             out += [f"The ``{bench}`` bench{alone} printed the figures below{at}.", ""]
             body = [[name, *[by_key[bench, corner]["points"][point][name] for corner in ran]]
-                    for name in layout[bench, point]]
+                    for name in figure_names[bench, point]]
             out += list_table(["Figure", *ran], body, corner_widths(len(ran)))
 
     return "\n".join(out).rstrip() + "\n"

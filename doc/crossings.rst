@@ -52,8 +52,8 @@ transistors.
 
 The corners are defined in ``crossings/crossings.toml``, which includes
 ``signoff/frontend.toml`` and adds only these four corners. Cells, benches,
-schematics and any layout key therefore come from the sign-off configuration,
-and a block drawn later is simulated from its layout here too. The file lies
+schematics and layout keys therefore come from the sign-off configuration,
+and the drawn integrator is simulated from its layout here too. The file lies
 outside ``signoff/``, so CI does not run it, and the locked tt, slow and fast
 corners are unchanged.
 
@@ -63,7 +63,7 @@ corners are unchanged.
 Each block is run with its shortest bench, once, with no mismatch sample. The
 transfer bench is also run at fast_low_supply, where headroom and leakage are
 worst together. The run times below are those of one ngspice run on one
-thread in the run of section 3.
+thread in the run that section 5 discusses.
 
 .. list-table::
    :header-rows: 1
@@ -77,46 +77,50 @@ thread in the run of section 3.
      - ``startup``
      - Bias alone with its OTA loads. Supply ramp, power-down and wake, at
        tramp = 1 us and 100 us as the row bias_startup asks.
-     - 2 to 3 s a ramp
+     - 1 to 3 s a ramp
    * - integrator and readout OTAs
      - ``stability``
      - Loop gain of each OTA in each feedback phase, Tian's method, AC.
-     - 22 to 39 s
+     - 31 to 37 s
    * - sample_hold
      - ``offset``
-     - Whole channel, wake and one frame (71 us), zero input.
-     - 27 to 32 s
+     - Whole channel, wake through the synchronizers and one frame (73 us),
+       zero input.
+     - 43 to 78 s
    * - channel
      - ``transfer``
-     - Whole channel, six frames (391 us), 0 to 10 nA, at fast_low_supply
-       only.
-     - 144 s
+     - Whole channel, a settling frame and six frames at 0 to 10 nA
+       (457 us), at fast_low_supply only.
+     - 269 s
 
 The sample and hold has no bench of its own. Of the channel benches that
-switch it, ``offset`` simulates 71 us against 247 us for ``wakeup`` and
-391 us for ``transfer``, and ``noise`` is a .noise estimate that does not
+switch it, ``offset`` simulates 73 us against 247 us for ``wakeup`` and
+457 us for ``transfer``, and ``noise`` is a .noise estimate that does not
 switch it. ``offset`` is therefore the shortest run that exercises the hold.
-
-The row zero_output is judged at sign-off on 3 sigma of 20 mismatch samples.
-The crossings run the offset bench once without mismatch, so its figure is
-the nominal held output, held here to the row's limit of -2 to 2% of full
-scale as a figure and not as the row's statistic.
 
 3 Run
 -----
 
-The figures in this document come from one run of
+The integrator is drawn, and ``signoff/frontend.toml`` gives it a layout key,
+so every bench that contains it simulates its extracted netlist
+(capacitance only, extracted by signoff from ``build/layout/integrator.gds``).
+The bias, readout and sample and hold are simulated from their schematics,
+with junction areas and the estimated wire loads of their own files. The OTA
+inside the readout comes from ``circuits/ota.spice``, which is shared with
+the drawn integrator and carries no estimated wire load. The closing line of
+every case names the blocks taken from their schematics, and section 4 lists
+them by bench.
+
+One command remakes the cases and the tables:
 
 ::
 
     make crossings
 
-on 2026-12-20 at 18:12 UTC, on commit 9e6d8a7 of this tree. All four blocks
-were simulated from their schematics, with junction areas and estimated wire
-loads. The integrator is not drawn yet, so no extracted netlist was used. The
-13 cases ran four at a time and took 137 s of wall time (6 min 14 s of CPU).
-
-Each case is one call of ``signoff sim``, for example
+It builds the sequencer and the integrator layout, runs the 13 cases four at
+a time, and records the commit, the start, the wall time and the CPU time of
+the cases in ``build/crossings/run.txt``. Each case is one call of
+``signoff sim``, for example
 
 ::
 
@@ -124,360 +128,101 @@ Each case is one call of ``signoff sim``, for example
       --samples 0 -j 1 --out build/crossings/runs/offset.slow_low_rc
 
 and its printed figures and row verdicts are kept in
-``build/crossings/BENCH.CORNER.txt``. The target fails when a case cannot
-be run or a run gives no figures. A missed row does not stop it and is kept
-in that file.
+``build/crossings/BENCH.CORNER.txt``. A case fails when signoff cannot run
+it or a run gives no figures. A missed row does not stop the target and is
+kept in that file.
+
+When every case has run, ``crossings/tables.py`` reads the case files, the
+run record and the rows of ``signoff/frontend.limits.toml``, and writes
+``doc/crossings_figures.rst``, which holds the tables of sections 4 and 6.
+The script stops with an error, and leaves the old file in place, on a
+missing case file, a line it cannot parse, a missing figure or a row that
+was not measured. The first sentence of section 4 names the run that made
+the tables.
 
 4 Results
 ---------
 
-Every case ran, and every row that its bench feeds is met at every crossing.
-The table below gives the worst figure of each row.
+.. include:: crossings_figures.rst
+   :end-before: .. Figures of every case
+
+5 Discussion
+------------
+
+This section reads the run on commit db04e28 of 2026-12-20, the first with
+the drawn integrator. Every judged row is met at every crossing. To tell the layout
+apart from the changes to the benches and the sequencer since the previous
+crossing run (commit 9e6d8a7, all schematic), the offset bench at the four
+corners and the transfer bench at fast_low_supply were run again on the same
+commit with the integrator's schematic (``signoff sim ... --schematic``). The
+figures that moved are compared below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 24 12 12 12 12 10
+   :widths: 34 22 22 22
 
-   * - Row
-     - Limit
+   * - Figure
+     - Corner
+     - Extracted integrator
+     - Schematic integrator
+   * - zero_output_pct
      - slow_high_supply
+     - -0.23351
+     - 0.015826
+   * - zero_output_pct
      - fast_low_supply
+     - -0.24075
+     - 0.044503
+   * - zero_output_pct
      - slow_low_rc
+     - -0.17951
+     - 0.032024
+   * - zero_output_pct
      - fast_high_rc
-     - Status
-   * - bias_startup (%)
-     - at most 1
-     - 1.2e-14
-     - 3.7e-14
-     - 1.9e-14
-     - 1.2e-14
-     - met
-   * - phase_margin_integrator (deg)
-     - at least 55
-     - 89.35
-     - 87.40
-     - 88.59
-     - 88.44
-     - met
-   * - phase_margin_readout (deg)
-     - at least 55
-     - 85.04
-     - 76.53
-     - 84.63
-     - 80.38
-     - met
-   * - zero_output, nominal (% of full scale)
-     - -2 to 2
-     - 0.0158
-     - 0.0445
-     - 0.0320
-     - 0.0331
-     - met
-   * - transimpedance (Mohm)
-     - 42 to 59
-     -
-     - 56.41
-     -
-     -
-     - met
-   * - inl (%)
-     - at most 1
-     -
-     - 0.0198
-     -
-     -
-     - met
-   * - input_move (uV)
-     - at most 1000
-     -
-     - 429.7
-     -
-     -
-     - met
+     - -0.20779
+     - 0.033214
+   * - transimpedance_mohm
+     - fast_low_supply
+     - 56.03
+     - 56.408
+   * - inl_pct
+     - fast_low_supply
+     - 0.018947
+     - 0.020186
+   * - input_move_uv
+     - fast_low_supply
+     - 434.14
+     - 427.43
+   * - ro_out_min_v
+     - fast_low_supply
+     - 0.42829
+     - 0.42807
 
-The row transimpedance_typical (48.5 to 51.5 Mohm) holds at the typical
-corner only. ``signoff sim --corner`` judges every row of a bench at the
-corner it is given, so the transfer case prints it as missed at
-fast_low_supply (56.41 Mohm). That verdict does not apply and is not counted.
+With the extracted integrator the nominal held output at zero input moves
+by about -0.25% of full scale at every crossing and changes sign. The
+schematic run of the same commit keeps the figures of the previous crossing
+run, so the shift comes from the layout and not from the benches. The worst
+nominal figure, -0.24% at fast_low_supply, stands 1.76 points inside the
+row's 2% limit. Note that the row itself is judged at sign-off on its
+mismatch statistic, which this run does not give.
 
-At fast_low_supply the transimpedance stands 2.6 Mohm under its upper limit,
-against 56.45 Mohm at the fast corner, so the supply hardly moves it and the
-low capacitor corner sets it. The integral nonlinearity rises from 0.012% at
-the fast corner to 0.020%, and ro_out still peaks at 1.11 V, 0.51 V under
-the supply.
+The transimpedance at fast_low_supply falls by 0.7% with the layout, to
+56.03 Mohm, 2.97 Mohm under its upper limit. The integral nonlinearity stays
+near 0.02% and the input node moves 434 uV. The integrator's phase margin is
+lowest at fast_low_supply, 85.9 deg, against 87.4 deg from the schematic in
+the previous crossing run. The readout, still a schematic, keeps its lowest
+margin of 76.6 deg at the same corner. The settle error of the bias is at
+most 3.7e-14% at every crossing, which is zero to the precision of the
+simulation.
 
-The lowest ro_out over the last frame at fast_low_supply is 0.428 V, against
-0.435 V at the fast corner. This is the dip at the zero and sample edges
-that is already open against the 0.45 V floor for switched nodes. It is no
-row of the specification and is not judged here.
+The output ro_out peaks at 1.106 V at fast_low_supply, 0.51 V under the
+supply. Its lowest value over the last frame is 0.428 V with either
+integrator netlist. This is the dip at the zero and sample edges that is
+already open against the 0.45 V floor for switched nodes. It is no row of the
+specification and is not judged here.
 
-5 Figures
+6 Figures
 ---------
 
-Every figure that the benches printed is listed below, at the four crossing
-corners. The start-up bench printed the following at tramp = 1 us.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - slow_high_supply
-     - fast_low_supply
-     - slow_low_rc
-     - fast_high_rc
-   * - twake (s)
-     - 4.7003e-05
-     - 4.7003e-05
-     - 4.7003e-05
-     - 4.7003e-05
-   * - ibias_end (A)
-     - 2.066e-06
-     - 2.4893e-06
-     - 2.3974e-06
-     - 2.1386e-06
-   * - idd_pd (A)
-     - -1.1674e-11
-     - -4.5567e-10
-     - -4.9493e-12
-     - -4.8724e-10
-   * - ramp_end_us
-     - 2
-     - 2
-     - 2
-     - 2
-   * - wake_us
-     - 47.003
-     - 47.003
-     - 47.002
-     - 47.003
-   * - idd_bias_ua
-     - 2.066
-     - 2.4893
-     - 2.3974
-     - 2.1386
-   * - bias_idd_pd_na
-     - 0.011675
-     - 0.45567
-     - 0.0049493
-     - 0.48724
-   * - ibias_int_ua
-     - 1.7105
-     - 2.291
-     - 2.2029
-     - 1.7593
-   * - ibias_readout_ua
-     - 1.7105
-     - 2.291
-     - 2.2029
-     - 1.7593
-   * - settle_error_pct
-     - 1.238e-14
-     - 3.6972e-14
-     - 0
-     - 1.2037e-14
-
-At tramp = 100 us the start-up bench printed the following.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - slow_high_supply
-     - fast_low_supply
-     - slow_low_rc
-     - fast_high_rc
-   * - twake (s)
-     - 0.000146
-     - 0.000146
-     - 0.000146
-     - 0.000146
-   * - ibias_end (A)
-     - 2.066e-06
-     - 2.4893e-06
-     - 2.3974e-06
-     - 2.1386e-06
-   * - idd_pd (A)
-     - -1.1675e-11
-     - -4.5567e-10
-     - -4.9304e-12
-     - -4.8724e-10
-   * - ramp_end_us
-     - 101
-     - 101
-     - 101
-     - 101
-   * - wake_us
-     - 146
-     - 146
-     - 146
-     - 146
-   * - idd_bias_ua
-     - 2.066
-     - 2.4893
-     - 2.3974
-     - 2.1386
-   * - bias_idd_pd_na
-     - 0.011675
-     - 0.45567
-     - 0.0049304
-     - 0.48724
-   * - ibias_int_ua
-     - 1.7105
-     - 2.291
-     - 2.2029
-     - 1.7593
-   * - ibias_readout_ua
-     - 1.7105
-     - 2.291
-     - 2.2029
-     - 1.7593
-   * - settle_error_pct
-     - 0
-     - 0
-     - 1.9225e-14
-     - 0
-
-The stability bench printed the operating points, phase margins and unity
-crossings below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - slow_high_supply
-     - fast_low_supply
-     - slow_low_rc
-     - fast_high_rc
-   * - supply_v
-     - 1.98
-     - 1.62
-     - 1.62
-     - 1.98
-   * - out_integrator_reset_v
-     - 0.45025
-     - 0.45029
-     - 0.45012
-     - 0.4504
-   * - out_integrator_integrate_v
-     - 0.4534
-     - 0.4543
-     - 0.45327
-     - 0.45441
-   * - out_readout_zero_v
-     - 0.45025
-     - 0.45029
-     - 0.45012
-     - 0.4504
-   * - out_readout_transfer_v
-     - 0.45025
-     - 0.45029
-     - 0.45012
-     - 0.4504
-   * - out_readout_unloaded_v
-     - 0.45025
-     - 0.45029
-     - 0.45012
-     - 0.4504
-   * - pm_integrator_reset_deg
-     - 89.351
-     - 87.405
-     - 88.59
-     - 88.444
-   * - ugf_integrator_reset_mhz
-     - 1.3807
-     - 1.7492
-     - 1.8981
-     - 1.2867
-   * - pm_integrator_integrate_deg
-     - 92.056
-     - 90.968
-     - 91.841
-     - 91.495
-   * - ugf_integrator_integrate_mhz
-     - 0.73458
-     - 0.91288
-     - 0.99153
-     - 0.68441
-   * - pm_integrator_deg
-     - 89.351
-     - 87.405
-     - 88.59
-     - 88.444
-   * - pm_readout_zero_deg
-     - 85.042
-     - 76.531
-     - 84.63
-     - 80.377
-   * - ugf_readout_zero_mhz
-     - 6.3778
-     - 9.0295
-     - 10.242
-     - 5.8421
-   * - pm_readout_transfer_deg
-     - 91.323
-     - 82.982
-     - 92.484
-     - 85.423
-   * - ugf_readout_transfer_mhz
-     - 7.5439
-     - 10.269
-     - 12.059
-     - 6.7968
-   * - pm_readout_unloaded_deg
-     - 86.914
-     - 78.194
-     - 87.886
-     - 81.061
-   * - ugf_readout_unloaded_mhz
-     - 7.6069
-     - 10.382
-     - 12.297
-     - 6.8367
-   * - pm_readout_deg
-     - 85.042
-     - 76.531
-     - 84.63
-     - 80.377
-
-The offset bench printed one figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - slow_high_supply
-     - fast_low_supply
-     - slow_low_rc
-     - fast_high_rc
-   * - zero_output_pct
-     - 0.015804
-     - 0.0445
-     - 0.032037
-     - 0.033144
-
-The transfer bench, run at fast_low_supply alone, printed the following.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30
-
-   * - Figure
-     - fast_low_supply
-   * - transimpedance_mohm
-     - 56.405
-   * - inl_pct
-     - 0.019766
-   * - input_move_uv
-     - 429.67
-   * - dark_output_mv
-     - 40.707
-   * - full_scale_mv
-     - 604.76
-   * - ro_out_min_v
-     - 0.42818
-   * - ro_out_max_v
-     - 1.1119
+.. include:: crossings_figures.rst
+   :start-after: .. Figures of every case
