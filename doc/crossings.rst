@@ -81,17 +81,17 @@ thread in the run that section 5 discusses.
    * - integrator and readout OTAs
      - ``stability``
      - Loop gain of each OTA in each feedback phase, Tian's method, AC.
-     - 31 to 37 s
+     - 29 to 40 s
    * - sample_hold
      - ``offset``
      - Whole channel, wake through the synchronizers and one frame (73 us),
        zero input.
-     - 43 to 78 s
+     - 39 to 63 s
    * - channel
      - ``transfer``
      - Whole channel, a settling frame and six frames at 0 to 10 nA
        (457 us), at fast_low_supply only.
-     - 269 s
+     - 230 s
 
 The sample and hold has no bench of its own. Of the channel benches that
 switch it, ``offset`` simulates 73 us against 247 us for ``wakeup`` and
@@ -149,13 +149,15 @@ the tables.
 5 Discussion
 ------------
 
-This section reads the run on commit db04e28 of 2026-12-20, the first with
-the drawn integrator. Every judged row is met at every crossing. To tell the layout
-apart from the changes to the benches and the sequencer since the previous
-crossing run (commit 9e6d8a7, all schematic), the offset bench at the four
-corners and the transfer bench at fast_low_supply were run again on the same
-commit with the integrator's schematic (``signoff sim ... --schematic``). The
-figures that moved are compared below.
+This section reads the run on commit ca8e465 of 2026-12-20, with the
+drawn integrator. A run of the same cases on commit db04e28, which
+differs only in the table script and this document, gave the same figures.
+Every judged row is met at every crossing. To tell the layout apart from the
+changes to the benches and the sequencer since the previous crossing run
+(commit 9e6d8a7, all schematic), the offset bench at the four corners and the
+transfer bench at fast_low_supply were run again on commit db04e28 with the
+integrator's schematic (``signoff sim ... --schematic``), which no longer
+carries estimated wire loads. The figures that moved are compared below.
 
 .. list-table::
    :header-rows: 1
