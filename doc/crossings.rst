@@ -149,15 +149,14 @@ the tables.
 5 Discussion
 ------------
 
-This section reads the run on commit ca8e465 of 2026-12-20, with the
-drawn integrator. A run of the same cases on commit db04e28, which
-differs only in the table script and this document, gave the same figures.
+This section reads the run named in section 4, with the drawn integrator.
 Every judged row is met at every crossing. To tell the layout apart from the
-changes to the benches and the sequencer since the previous crossing run
-(commit 9e6d8a7, all schematic), the offset bench at the four corners and the
-transfer bench at fast_low_supply were run again on commit db04e28 with the
-integrator's schematic (``signoff sim ... --schematic``), which no longer
-carries estimated wire loads. The figures that moved are compared below.
+changes to the benches and the sequencer since the first crossing run (all
+schematic), the offset bench at the four corners and the transfer bench at
+fast_low_supply were also run with the integrator's schematic
+(``signoff sim ... --schematic``, on commit db04e28, whose schematic
+netlists are those of the run in section 4). The figures that moved are
+compared below.
 
 .. list-table::
    :header-rows: 1
@@ -169,59 +168,67 @@ carries estimated wire loads. The figures that moved are compared below.
      - Schematic integrator
    * - zero_output_pct
      - slow_high_supply
-     - -0.23351
+     - -0.23071
      - 0.015826
    * - zero_output_pct
      - fast_low_supply
-     - -0.24075
+     - -0.23949
      - 0.044503
    * - zero_output_pct
      - slow_low_rc
-     - -0.17951
+     - -0.17977
      - 0.032024
    * - zero_output_pct
      - fast_high_rc
-     - -0.20779
+     - -0.20451
      - 0.033214
    * - transimpedance_mohm
      - fast_low_supply
-     - 56.03
+     - 55.876
      - 56.408
    * - inl_pct
      - fast_low_supply
-     - 0.018947
+     - 0.01868
      - 0.020186
    * - input_move_uv
      - fast_low_supply
-     - 434.14
+     - 433.27
      - 427.43
    * - ro_out_min_v
      - fast_low_supply
-     - 0.42829
+     - 0.42835
      - 0.42807
 
-With the extracted integrator the nominal held output at zero input moves
-by about -0.25% of full scale at every crossing and changes sign. The
-schematic run of the same commit keeps the figures of the previous crossing
-run, so the shift comes from the layout and not from the benches. The worst
-nominal figure, -0.24% at fast_low_supply, stands 1.76 points inside the
-row's 2% limit. Note that the row itself is judged at sign-off on its
-mismatch statistic, which this run does not give.
+With the extracted integrator the nominal held output at zero input moves by
+about -0.25% of full scale (about -1.3 mV) at every crossing and changes
+sign. The same shift is seen at the sign-off corners. Removing the extracted
+wiring capacitance of reset_n and reset_integrator from the netlist of the
+typical offset run brings the figure back from -0.26% to -0.05%, so the
+slower edges of the drawn reset drivers change the charge split at reset
+release that the dummy switch was sized for on the schematic. The shift
+stays inside the 1.5 mV reset-injection line of the zero-output budget, and
+the worst nominal figure, -0.24% at fast_low_supply, stands 1.76 points
+inside the row's 2% limit. Note that the row itself is judged at sign-off on
+its mismatch statistic, which this run does not give.
 
-The transimpedance at fast_low_supply falls by 0.7% with the layout, to
-56.03 Mohm, 2.97 Mohm under its upper limit. The integral nonlinearity stays
-near 0.02% and the input node moves 434 uV. The integrator's phase margin is
+The transimpedance at fast_low_supply falls by 0.9% with the layout, to
+55.88 Mohm, 3.1 Mohm under its upper limit, mostly through the 6.9 fF that
+the drawn wiring adds between in and vint. The integral nonlinearity stays
+near 0.02% and the input node moves 433 uV. The integrator's phase margin is
 lowest at fast_low_supply, 85.9 deg, against 87.4 deg from the schematic in
-the previous crossing run. The readout, still a schematic, keeps its lowest
+the first crossing run. The readout, still a schematic, keeps its lowest
 margin of 76.6 deg at the same corner. The settle error of the bias is at
 most 3.7e-14% at every crossing, which is zero to the precision of the
 simulation.
 
-The output ro_out peaks at 1.106 V at fast_low_supply, 0.51 V under the
+The output ro_out peaks at 1.104 V at fast_low_supply, 0.52 V under the
 supply. Its lowest value over the last frame is 0.428 V with either
-integrator netlist. This is the dip at the zero and sample edges that is
-already open against the 0.45 V floor for switched nodes. It is no row of the
-specification and is not judged here.
+integrator netlist, at the zero edges. The edge-charge run at the fast
+corner (``make edge-charge``) bounds what the off switches lose in such a
+dip at 0.67 uV of held output. A dip 7 mV deeper raises the subthreshold
+leakage of those switches by about 1.2 times (an estimate with a slope
+factor of 1.3 at 70 C, not a run at this corner), so the bound stays two
+orders of magnitude under the 50 uV that the edge-charge run allows.
 
 6 Figures
 ---------
