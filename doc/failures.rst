@@ -119,6 +119,14 @@ script.
        between in and vint, 0.45% of Cint. in is also kept off the spine
        and labelled beside the capacitor.
    * - LVS
+     - The OTA's two fold-node wire estimates, ideal 5 fF capacitors in
+       ``circuits/ota.spice``, have no device in the layout.
+     - The OTA subcircuit is shared by the drawn integrator and the
+       readout, which is still simulated from its schematic.
+     - The two estimates were removed. The readout's fold nodes carry only
+       their device capacitance (about 50 fF each), and its other wire
+       estimates stay in ``circuits/readout.spice``.
+   * - LVS
      - in and vint shorted once Cint moved above the NMOS row and in came
        to its right edge on metal4.
      - The generator draws the bottom plate's own metal4 strip along the
