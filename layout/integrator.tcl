@@ -4,11 +4,6 @@
 # Run from build/layout:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #     ../../layout/integrator.tcl
-#
-# Every device is one nf=1 generator cell with its gate contact on top. Gates
-# drop on metal2 to metal3 tracks above their row and sources and drains to
-# tracks below it. Nets that leave a row run to a metal2 spine on the left,
-# where the ports are labelled.
 
 drc off
 units internal
@@ -67,8 +62,9 @@ set tap_drop     2.4    ;# first source-drain track below the tallest diffusion
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# One device is placed with its diffusion top at ytop. Terminals are recorded
-# as {net x} for the gate tracks above and the drain-source tracks below.
+# One nf=1 generator cell with its gate contact on top, placed with its
+# diffusion top at ytop. Terminals are recorded as {net x y} for the gate
+# tracks above and the drain-source tracks below.
 proc device {row inst model w l x ytop left right gate} {
     global terminals
     set p [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 guard 0]]
@@ -139,8 +135,9 @@ proc row {name ytop entries} {
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-# Each terminal drops on metal2 to its net's metal3 track and records the
-# track's extent.
+# Gates drop on metal2 to metal3 tracks above their row, and sources and
+# drains to tracks below it. Nets that leave a row run on to a metal2 spine
+# on the left, where most ports are labelled.
 proc tracks {row side ytop nets} {
     global terminals track_pitch gate_track row_width track_y track_span tap_drop
     set k 0
