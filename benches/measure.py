@@ -396,7 +396,6 @@ def noise(folder):
 # ----------------------------------------------------------------------------
 SWITCHED_FLOOR = 0.45      # V
 GATE_OFF = 0.1             # V
-FRAME_START = 7e-6
 UNIT_CAPACITANCE = 0.88e-12    # cap_mim_m3_1 unit at ff, its smallest
 CADC = 1e-12
 EDGE_NODES = {"x": "phi_z1", "p": "phi_z1", "out": "phi_top"}
@@ -408,9 +407,12 @@ def edge_charge(folder):
     and junction currents are added in magnitude, so the error is a bound."""
     table = read_table(os.path.join(folder, "edge_charge.dat"))
     time = column(table, "time")
-    frame = time >= FRAME_START
-    if not np.any(frame):
-        raise MeasureError("run ends before the frame")
+    starts = frame_starts(table)
+    if not starts:
+        raise MeasureError("no frame started")
+    if time[-1] < starts[0] + READ_CYCLE * CYCLE:
+        raise MeasureError("run ends before the zero edge at the end of the frame")
+    frame = (time >= starts[0]) & (time <= starts[0] + FRAME_CYCLES * CYCLE)
     ro_out = column(table, "ro_out")
     under = frame & (ro_out < SWITCHED_FLOOR)
     results = {"edge_ro_out_min_v": float(np.min(ro_out[frame])),

@@ -266,5 +266,6 @@ reading are in the table of section 3.
        the dip), so the held output moves by 0.67 uV at most, 0.00013% of
        full scale against a bound of 0.01%. ro_out fell to 0.4355 V in that
        run, and no dip under 0.45 V appeared at the sample edges.
-     - ``make edge-charge`` (``edge/edge_charge.spice``, fast corner,
-       schematic); ``tests/test_measure.py`` (``test_edge_charge_*``).
+     - ``make edge-charge`` (``edge/edge_charge.spice``, wake and one
+       frame at 10 nA, fast corner, schematic); ``tests/test_measure.py``
+       (``test_edge_charge_*``).

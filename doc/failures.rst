@@ -185,3 +185,12 @@ script.
      - Rounding on the 0.05 us grid dropped an end sample of the cycle-49
        window.
      - The synthetic window keeps half a step of margin at each end.
+   * - edge charge
+     - The edge-charge run stopped at 71 us and took its frame from 7 us.
+     - The deck and its figure script were written for the release of
+       power_down at 3 us, before the run synchronizer moved it to 5 us,
+       so the frame's last zero edge fell outside the run.
+     - The run stops at 74 us, and ``edge_charge()`` takes the frame from
+       the fall of reset_integrator and refuses a run that ends before
+       cycle 63.5. The rerun at the fast corner gave the same bound,
+       0.67 uV.

@@ -3,7 +3,7 @@ Column front end edge charge run
 * edge_charge.spice  Off-switch leakage while ro_out dips, one frame
 * ============================================================================
 * Wake and one frame at 10 nA, where ro_out falls furthest when zero rises.
-* The frame starts at 7 us.
+* power_down is released at 5 us and the frame runs from 9 to 73 us.
 .param dark_on = 1
 .include benches/fixture.spice
 
@@ -15,7 +15,7 @@ Vlight light 0 10
 * ----------------------------------------------------------------------------
 * x and p float from the fall of zero to its rise, out from the opening of
 * the top switch to the end of the frame.
-.save v(ro_out) v(out) v(vref) v(xchannel.x) v(xchannel.xcore.xreadout.p)
+.save v(ro_out) v(out) v(vref) v(power_down) v(reset_integrator) v(xchannel.x) v(xchannel.xcore.xreadout.p)
 + v(xchannel.xcore.xreadout.phi_z1) v(xchannel.xcore.xhold.phi_top)
 + v(xchannel.xcore.xhold.top_in)
 + @m.xchannel.xcore.xreadout.xsxo.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -28,7 +28,7 @@ Vlight light 0 10
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 71u
+tran 10n 74u
 let ro_out = v(ro_out)
 let out = v(out) - v(vref)
 let phi_z1 = v(xchannel.xcore.xreadout.phi_z1)
@@ -39,6 +39,6 @@ let p_id = @m.xchannel.xcore.xreadout.xsp.msky130_fd_pr__nfet_01v8_lvt[id]
 let p_ibd = @m.xchannel.xcore.xreadout.xsp.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let out_id = @m.xchannel.xcore.xhold.xstopn.msky130_fd_pr__nfet_01v8_lvt[id]
 let out_ibd = @m.xchannel.xcore.xhold.xstopn.msky130_fd_pr__nfet_01v8_lvt[ibd]
-wrdata edge_charge.dat ro_out out phi_z1 phi_top x_id x_ibd p_id p_ibd out_id out_ibd
+wrdata edge_charge.dat v(power_down) v(reset_integrator) ro_out out phi_z1 phi_top x_id x_ibd p_id p_ibd out_id out_ibd
 .endc
 .end

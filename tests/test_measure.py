@@ -364,11 +364,17 @@ def test_startup_bias_that_never_starts_scores_full_error(tmp_path):
 # ----------------------------------------------------------------------------
 # Edge charge
 # ----------------------------------------------------------------------------
-def edge_run(path, drop=None):
-    time = np.linspace(0, 20 * US, 20001)
+def edge_run(path, drop=None, stop=80 * US, early_dip=False):
+    """Frame from 4 us; a 100 ns dip at 10 us, half of it with x and p off."""
+    time = np.linspace(0, stop, int(round(stop / (1e-3 * US))) + 1)
     dip = (time >= 10 * US) & (time < 10.1 * US)
-    columns = {"time": time, "ro_out": np.where(dip, 0.43, 0.5),
-               "phi_z1": np.where(time < 10.05 * US, VDD, 0.0), "phi_top": np.zeros_like(time)}
+    if early_dip:
+        dip |= (time >= 1 * US) & (time < 1.1 * US)
+    columns = {"time": time, "v(power_down)": logic(time, [2 * US], True),
+               "v(reset_integrator)": logic(time, [4 * US, 55 * US], True),
+               "ro_out": np.where(dip, 0.43, 0.5),
+               "phi_z1": np.where((time >= 10.05 * US) | (time < 2 * US), 0.0, VDD),
+               "phi_top": np.zeros_like(time)}
     for node in ("x", "p", "out"):
         columns[f"{node}_id"] = np.full_like(time, 1e-9)
         columns[f"{node}_ibd"] = np.full_like(time, -1e-9 if node == "p" else 0.0)
@@ -387,6 +393,19 @@ def test_edge_charge_counts_off_switches_under_floor(tmp_path):
     assert results["edge_charge_out_ac"] == pytest.approx(100, rel=0.02)
     error = 150e-18 / 0.88e-12 + 100e-18 / 2.76e-12
     assert results["edge_error_uv"] == pytest.approx(error * 1e6, rel=0.02)
+
+
+def test_edge_charge_ignores_dip_before_frame(tmp_path):
+    edge_run(tmp_path, early_dip=True)
+    results = measure.edge_charge(str(tmp_path))
+    assert results["edge_under_floor_ns"] == pytest.approx(100, rel=0.02)
+    assert results["edge_charge_p_ac"] == pytest.approx(100, rel=0.02)
+
+
+def test_edge_charge_short_run_fails(tmp_path):
+    edge_run(tmp_path, stop=60 * US)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_charge(str(tmp_path))
 
 
 def test_edge_charge_missing_current_fails(tmp_path):
