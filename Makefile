@@ -15,9 +15,10 @@ all: rtl layout
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
-build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+# rtl/sequencer.f lists the sequencer's sources for every Icarus run.
+build/rtl/sequencer.vvp: rtl/sequencer.f rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -o $@ -c rtl/sequencer.f rtl/sequencer_cosim.sv
 
 rtl: build/rtl/sequencer.vvp
 
