@@ -8,7 +8,6 @@ the script with a non-zero exit, so a broken run never prints a figure."""
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -74,16 +73,6 @@ def stage_table(inputs, outputs):
     slope = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
     offset = outputs[0] - slope * inputs[0]
     return offset, [(x, y - offset) for x, y in zip(inputs, outputs)]
-
-
-def evaluate(offset, levels, x):
-    """Piecewise-linear stage transfer, extended along its end segments, as
-    model/channel_model.sv evaluates it."""
-    k = 0
-    while k < len(levels) - 2 and x > levels[k + 1][0]:
-        k += 1
-    (x0, y0), (x1, y1) = levels[k], levels[k + 1]
-    return offset + y0 + (x - x0) * (y1 - y0) / (x1 - x0)
 
 
 def write_parameters(path, corner, stages, wake):
@@ -157,9 +146,9 @@ def bias_settling(table, release):
         if not half or not most:
             raise MeasureError(f"{name}: never settles after wake")
         tau = (most[0] - half[0]) / math.log(5.0)
-        delay = max(half[0] - release - tau * math.log(2.0), 0.0)
         if not tau > 0:
             raise MeasureError(f"{name}: settling time constant is not positive")
+        delay = max(half[0] - release - tau * math.log(2.0), 0.0)
         if worst is None or delay + 5 * tau > worst[0] + 5 * worst[1]:
             worst = (delay, tau)
     return worst
@@ -510,12 +499,118 @@ def bench():
     }
 
 
+# ----------------------------------------------------------------------------
+# Linearity record and wake-up sequence on the model, outside CI
+# ----------------------------------------------------------------------------
+RECORD_LEVELS = 64
+WAKE_CYCLES = 50
+WAKE_LINE = re.compile(r"^wake\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TEMPERATURE_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def read_wakes(text):
+    """The wake lines of a model run: wake start (s), first and third held
+    outputs after the release of power-down."""
+    rows = []
+    for line in text.splitlines():
+        match = WAKE_LINE.match(line.strip())
+        if not match:
+            if line.startswith("wake"):
+                raise MeasureError(f"garbled model line: {line}")
+            continue
+        try:
+            values = [float(match.group(k)) for k in (2, 3, 4)]
+        except ValueError:
+            raise MeasureError(f"garbled model line: {line}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"model value is not finite: {line}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError("model printed no wake cycle")
+    return rows
+
+
+def wake_errors(rows):
+    """First frame against the third, in percent, for each wake cycle."""
+    errors = []
+    for start, first, third in rows:
+        if third == 0:
+            raise MeasureError("steady-state sample is zero")
+        errors.append(100.0 * abs(first - third) / abs(third))
+    return errors
+
+
+def run_temperature(folder):
+    path = os.path.join(folder, "header.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    with open(path) as handle:
+        match = TEMPERATURE_LINE.search(handle.read())
+    if not match:
+        raise MeasureError(f"{path}: no .temp line")
+    return float(match.group(1))
+
+
+def linearity(run, output, transfer_run=None):
+    """64-level record and wake cycles on the model with the parameters of a
+    model bench run, written to output."""
+    parameters = os.path.join(run, "channel_parameters.txt")
+    if not os.path.isfile(parameters):
+        raise MeasureError(f"missing file {parameters}")
+    folder = os.path.dirname(os.path.abspath(output))
+    os.makedirs(folder, exist_ok=True)
+    dark = dark_current(run_temperature(run))
+
+    rows = read_held(run_model(folder, "transfer_tb", parameters,
+                               [f"+dark={dark:.9e}", f"+levels={RECORD_LEVELS}",
+                                f"+full_scale={FULL_SCALE_CURRENT:.9e}"]))
+    if len(rows) != RECORD_LEVELS:
+        raise MeasureError(f"model printed {len(rows)} levels, {RECORD_LEVELS} expected")
+    slope, inl = measure.endpoint_line([row[1] for row in rows], [row[2] for row in rows])
+
+    wakes = read_wakes(run_model(folder, "wakeup_tb", parameters,
+                                 [f"+dark={dark:.9e}", f"+cycles={WAKE_CYCLES}",
+                                  f"+current={FULL_SCALE_CURRENT:.9e}"]))
+    if len(wakes) != WAKE_CYCLES:
+        raise MeasureError(f"model printed {len(wakes)} wake cycles, {WAKE_CYCLES} expected")
+    errors = wake_errors(wakes)
+    starts = [row[0] * 1e6 for row in wakes]
+
+    results = {
+        "model_inl_pct": inl,
+        "model_transimpedance_mohm": slope / 1e6,
+        "wake_cycles": float(len(wakes)),
+        "wake_error_max_pct": max(errors),
+        "wake_error_min_pct": min(errors),
+        "wake_start_min_us": min(starts),
+        "wake_start_max_us": max(starts),
+    }
+    if transfer_run:
+        figures = measure.read_figures(os.path.join(transfer_run, "post.log"))
+        results["transistor_inl_pct"] = measure.figure(figures, "inl_pct")
+        results["transistor_transimpedance_mohm"] = measure.figure(figures, "transimpedance_mohm")
+
+    with open(output, "w") as handle:
+        handle.write(f"# Model linearity record and wake cycles\n"
+                     f"# parameters {parameters}\n"
+                     f"# record of {RECORD_LEVELS} levels, 0 to 10 nA, with {dark:.3g} A dark current\n")
+        if transfer_run:
+            handle.write(f"# transistor figures from {transfer_run}/post.log (6 levels)\n")
+        for name, value in results.items():
+            handle.write(f"{name} = {value:.6g}\n")
+    return results
+
+
 def main(arguments):
-    if arguments:
-        print("usage: model.py (in a signoff command bench)", file=sys.stderr)
-        return 2
     try:
-        results = bench()
+        if not arguments:
+            results = bench()
+        elif arguments[0] == "linearity" and len(arguments) in (3, 4):
+            results = linearity(*arguments[1:])
+        else:
+            print("usage: model.py                       (signoff command bench)\n"
+                  "       model.py linearity RUN OUTPUT [TRANSFER_RUN]", file=sys.stderr)
+            return 2
     except (MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -523,6 +618,7 @@ def main(arguments):
         if not math.isfinite(value):
             print(f"model.py: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 
