@@ -328,10 +328,16 @@ Xota vdd vss inp out out ibias power_down ota
 """
 
 
+# The fixture's co-simulated sequencer is compiled into the run folder, so
+# the bench does not rest on a build made before it.
+SEQUENCER_IMAGE = "$ROOT/build/rtl/sequencer.vvp"
+
+
 def channel_deck(cells):
     """The channel in the fixture of the transfer bench: wake, a settling
     frame, then frames at 0 and 10 nA."""
-    fixture = inline(os.path.join(ROOT, "benches", "fixture.spice"), cells)
+    fixture = inline(os.path.join(ROOT, "benches", "fixture.spice"), cells,
+                     {SEQUENCER_IMAGE: "./sequencer.vvp"})
     light = [(CHANNEL_STEP, FULL_SCALE_CURRENT * 1e9)]
     body = (".param dark_on = 1\n" + fixture
             + "Vrun run_source 0 PWL(0 0 2.5u 0 2.505u {vdd})\n"
@@ -343,9 +349,28 @@ def channel_deck(cells):
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
 
 
-def inline(path, netlist_cells=()):
+def inline(path, netlist_cells=(), replacements=None):
     """A project deck with its project includes expanded and $ROOT set. The
-    block files themselves come from $SIGNOFF_NETLIST, so they are left out."""
+    block files themselves come from $SIGNOFF_NETLIST, so they are left out.
+    Each replacement must be found."""
+    text = expand(path, netlist_cells)
+    for old, new in (replacements or {}).items():
+        if old not in text:
+            raise MeasureError(f"{path}: no {old} to replace")
+        text = text.replace(old, new)
+    return text.replace("$ROOT", ROOT)
+
+
+def resolve(including, name):
+    """An include next to the including file, else from the project root,
+    as ngspice searches with the project in its source path."""
+    if os.path.isabs(name):
+        return name
+    beside = os.path.normpath(os.path.join(os.path.dirname(including), name))
+    return beside if os.path.isfile(beside) else os.path.normpath(os.path.join(ROOT, name))
+
+
+def expand(path, netlist_cells):
     if not os.path.isfile(path):
         raise MeasureError(f"missing file {path}")
     lines = []
@@ -353,14 +378,13 @@ def inline(path, netlist_cells=()):
         for line in handle:
             match = INCLUDE.match(line)
             if match:
-                name = match.group(1)
-                included = name if os.path.isabs(name) else os.path.join(ROOT, name)
-                cell = os.path.splitext(os.path.basename(name))[0]
-                if os.path.dirname(name) == "circuits" and cell in netlist_cells:
+                included = resolve(path, match.group(1))
+                cell = os.path.splitext(os.path.basename(included))[0]
+                if os.path.dirname(included) == os.path.join(ROOT, "circuits") and cell in netlist_cells:
                     continue
-                lines.append(inline(included, netlist_cells))
+                lines.append(expand(included, netlist_cells))
                 continue
-            lines.append(line.replace("$ROOT", ROOT))
+            lines.append(line)
     return "".join(lines)
 
 
@@ -404,6 +428,15 @@ def simulate(folder, name, body, stop, vectors, header, netlist):
 # Model runs in Icarus
 # ----------------------------------------------------------------------------
 MODEL_SOURCES = ["model/channel_model.sv"]
+
+
+def compile_sequencer(folder):
+    image = os.path.join(folder, "sequencer.vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-o", image, "-c", "rtl/sequencer.f", "rtl/sequencer_cosim.sv"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed on the sequencer: {result.stderr.strip()}")
+    return image
 
 
 def compile_model(folder, bench):
@@ -454,9 +487,7 @@ def bench():
     for cell in ("bias", "integrator", "readout", "sample_hold", "ota"):
         if cell not in cells:
             raise MeasureError(f"{netlist} holds no subcircuit {cell}")
-    sequencer = os.path.join(ROOT, "build", "rtl", "sequencer.vvp")
-    if not os.path.isfile(sequencer):
-        raise MeasureError(f"missing {sequencer}; run make rtl")
+    compile_sequencer(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICE_INIT)
 

@@ -274,18 +274,24 @@ def test_pwl_steps_with_five_nanosecond_edges():
 
 
 def test_fixture_is_inlined_without_the_blocks():
-    text = model.inline(os.path.join(ROOT, "benches", "fixture.spice"),
-                        {"bias", "integrator", "readout", "sample_hold", "ota"})
-    assert ".include" not in text.lower()
-    assert "$ROOT" not in text
-    assert ".subckt channel " in text
-    assert ".subckt photodetector" in text
-    assert os.path.join(os.path.normpath(ROOT), "build", "rtl", "sequencer.vvp") in text
+    body = model.channel_deck({"bias", "integrator", "readout", "sample_hold", "ota"})[0]
+    assert ".include" not in body.lower()
+    assert "$ROOT" not in body
+    assert ".subckt channel " in body
+    assert ".subckt photodetector" in body
+    assert 'sim_args = ["./sequencer.vvp"]' in body
 
 
-def test_missing_deck_fails():
+def test_block_includes_stay_without_a_netlist_that_holds_them():
+    text = model.inline(os.path.join(ROOT, "circuits", "integrator.spice"))
+    assert ".subckt ota " in text
+
+
+def test_missing_deck_or_replacement_fails():
     with pytest.raises(MeasureError):
         model.inline(os.path.join(ROOT, "benches", "no_such_deck.spice"))
+    with pytest.raises(MeasureError):
+        model.inline(os.path.join(ROOT, "benches", "photodetector.spice"), (), {"$ROOT/nothing": "x"})
 
 
 def test_failed_simulation_fails(tmp_path):
