@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-plot channel edge-charge signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl layout layout-plot channel edge-charge linearity signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl layout
 
@@ -97,6 +97,21 @@ FORCE:
 # Kept out of signoff/ so that CI does not run it at every corner.
 edge-charge: rtl layout
 	signoff sim edge/edge.toml edge_charge --corner fast --schematic
+
+# ----------------------------------------------------------------------------
+# Model linearity record and wake cycles, outside CI
+# ----------------------------------------------------------------------------
+# The model takes its parameters from a model bench run at tt, and the
+# transfer run beside it gives the transistors' six-level figures.
+LINEARITY_DIR := build/linearity
+LINEARITY     := $(LINEARITY_DIR)/linearity.txt
+
+linearity: rtl layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt -j 1 --out $(LINEARITY_DIR)/model
+	signoff sim $(SIGNOFF_CONFIG) transfer --corner tt --samples 0 -j 1 --out $(LINEARITY_DIR)/transfer
+	$(PYTHON) benches/model.py linearity $(LINEARITY_DIR)/model/spec/model/tt $(LINEARITY) \
+	  $(LINEARITY_DIR)/transfer/spec/transfer/tt
+	cat $(LINEARITY)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
