@@ -23,8 +23,9 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 # ----------------------------------------------------------------------------
 # Frame timing and sweep levels
 # ----------------------------------------------------------------------------
+FRAME = 64 * CYCLE
 INTEGRATION = 50 * CYCLE
-RESET = 14 * CYCLE             # reset high between integrations, as in a frame
+SETTLE = 14 * CYCLE            # lead-in, and zero high between readout levels
 SAMPLE_DELAY = 1 * CYCLE       # zero fall to sample rise
 TRACK = 9 * CYCLE              # sample high
 TRANSFER = 12 * CYCLE          # zero low
@@ -43,7 +44,6 @@ DARK_DOUBLING = 6.0
 
 # Channel run, as benches/transfer.spice with frames at 0 and 10 nA
 CHANNEL_FRAMES = 1 + 2
-CHANNEL_FIRST_FRAME = 9e-6
 CHANNEL_STEP = 126e-6
 CHANNEL_STOP = 201e-6
 
@@ -240,8 +240,8 @@ Cwire_vref vref 0 20f
 def integrator_deck(cells):
     """Integrator with the readout tracking as its load, one integration a
     level from a real reset edge."""
-    period = INTEGRATION + RESET
-    first = RESET
+    period = FRAME
+    first = SETTLE
     count = len(INTEGRATOR_CURRENTS)
     reset = pulse_times(count, first, period, [(0.0, 0), (INTEGRATION + CYCLE, "{vdd}")])
     light = [(first + k * period + INTEGRATION + 3 * CYCLE, INTEGRATOR_CURRENTS[k + 1] * 1e9)
@@ -263,8 +263,8 @@ def integrator_deck(cells):
 def readout_deck():
     """Readout loaded by the sample-and-hold and Cadc, vint and vsum driven
     through 1 kohm, a zero and transfer phase a level."""
-    period = TRANSFER + RESET
-    first = RESET
+    period = TRANSFER + SETTLE
+    first = SETTLE
     count = len(READOUT_LEVELS)
     zero = pulse_times(count, first, period, [(0.0, 0), (TRANSFER, "{vdd}")])
     sample = pulse_times(count, first, period, [(SAMPLE_DELAY, "{vdd}"), (SAMPLE_DELAY + TRACK, 0)])
