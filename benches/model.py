@@ -585,7 +585,7 @@ def run_temperature(folder):
 def linearity(run, output, transfer_run=None):
     """64-level record and wake cycles on the model with the parameters of a
     model bench run, written to output."""
-    parameters = os.path.join(run, "channel_parameters.txt")
+    parameters = os.path.abspath(os.path.join(run, "channel_parameters.txt"))
     if not os.path.isfile(parameters):
         raise MeasureError(f"missing file {parameters}")
     folder = os.path.dirname(os.path.abspath(output))

@@ -311,3 +311,21 @@ def test_bench_without_its_environment_prints_nothing(monkeypatch, capsys):
 def test_linearity_without_a_model_run_fails(tmp_path, capsys):
     assert model.main(["linearity", str(tmp_path / "no_run"), str(tmp_path / "linearity.txt")]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_linearity_record_of_a_bowed_model(tmp_path, monkeypatch, capsys):
+    # The 64 levels straddle the 2 mV bump at 5 nA, 31.5 steps up. The 5 pA
+    # dark current lifts every level by 0.25 mV, so the worst level lies half
+    # a step less 0.25 mV short of the bump.
+    cases = os.path.join(ROOT, "tests", "cases", "model")
+    monkeypatch.chdir(tmp_path)
+    assert model.main(["linearity", os.path.relpath(os.path.join(cases, "run")), "record/linearity.txt",
+                       os.path.join(cases, "transfer")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    short = 0.5 * 10e-9 / 63 * 50 * US / 1e-12 - 0.25e-3
+    assert float(figures["model_inl_pct"]) == pytest.approx(100 * 0.002 * (1 - short / 0.125) / 0.5,
+                                                           rel=1e-4)
+    assert float(figures["wake_error_max_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["wake_start_min_us"]) == pytest.approx(4.0)
+    assert float(figures["transistor_inl_pct"]) == pytest.approx(0.0105265)
+    assert (tmp_path / "record" / "linearity.txt").is_file()
