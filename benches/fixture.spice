@@ -1,42 +1,14 @@
 * ============================================================================
-* fixture.spice  Channel test fixture shared by the channel benches
+* fixture.spice  Channel fixture with the co-simulated sequencer
 * ============================================================================
 * The including deck drives run and light and sets dark_on.
 
-.include circuits/channel.spice
-.include benches/photodetector.spice
+.include benches/channel_fixture.spice
 .include benches/sequencer.spice
 
-* ----------------------------------------------------------------------------
-* Supplies
-* ----------------------------------------------------------------------------
 * The sequencer and its drivers have their own supply, so i(Vdd) is the
 * front end's current alone.
-Vdd       vdd       0 {vdd}
-Vdd_logic vdd_logic 0 {vdd}
+Vdd_logic  vdd_logic 0 {vdd}
 
-* ----------------------------------------------------------------------------
-* Bench clock, reset and reference
-* ----------------------------------------------------------------------------
-* 1 MHz, 5 ns edges, rising on whole microseconds
-Vclk   clk_source 0 PULSE(0 {vdd} 1u 5n 5n 495n 1u)
-Rclk   clk_source clk 1k
-Vrst   rst_source 0 PWL(0 0 0.3u 0 0.305u {vdd})
-Rrst   rst_source rst_n 1k
-Rrun   run_source run 1k
-Vvref  vref_source 0 0.45
-Rvref  vref_source vref 1k
-
-* ----------------------------------------------------------------------------
-* Sequencer, channel, detector and ADC load
-* ----------------------------------------------------------------------------
 Xsequencer vdd_logic 0 clk rst_n run power_down reset_integrator zero sample
 +          sample_valid sequencer_io
-
-Xchannel   vdd 0 in vref power_down reset_integrator zero sample vint ro_out
-+          out channel
-
-Xdetector  in 0 light photodetector dark={dark_on}
-
-* Column ADC sampling capacitor
-Cadc       out vref 1p

@@ -194,3 +194,18 @@ script.
        the fall of reset_integrator and refuses a run that ends before
        cycle 63.5. The rerun at the fast corner gave the same bound,
        0.67 uV.
+   * - wakeup
+     - With the routed sequencer on the kit's cells the run had not
+       finished after 25 minutes at the typical corner.
+     - The 1,212 transistors of the routed sequencer make each time point
+       about ten times dearer than the channel alone, and the channel took
+       about 100 points a microsecond at reltol 1e-4 (20 us runs with
+       ``rusage``: 2,110 accepted points and 16,597 iterations of 12.7 ms).
+     - The powered-down lead-in is 20 us, so the 10 us window starts 10 us
+       after reset (the front end's current there is 0.15 nA above its
+       value at 40 to 50 us at the fast corner). This deck sets reltol to
+       1e-3 and the largest step to 100 ns, which cut the time of a 20 us
+       run from 270 s to 83 s. On the co-simulated fixture at tt the larger
+       step moved wake_error_pct from 0.038% to 0.023% and wake_start_us
+       from 4.000 to 4.006, and reltol 1e-3 then moved nothing by more
+       than 0.0001%. The supply currents did not change.
