@@ -38,28 +38,62 @@ module sequencer (
     logic [5:0] count, count_next;
 
     // ------------------------------------------------------------------------
+    // Clock gating
+    // ------------------------------------------------------------------------
+    // While powered down with run low no clock pin may toggle, because a cell
+    // whose clock toggles on slow edges draws tens of nanoamperes. The clock
+    // enters through one or2 whose other input, the hold, keeps the output
+    // high. An or2 rather than an and2 makes the gated clock idle high, so a
+    // hold that a register raises just after a rising edge cuts no pulse.
+    // Only run and rst_n move the hold at other times, and each can shorten
+    // one low phase of the gated clock. That phase matters only to the run
+    // synchronizer, since the reset synchronizer is settled, the frame gate's
+    // enable is low and every register behind that gate has D equal to Q.
+    logic clock_hold;
+    logic clock_input;
+    logic clock_frame;
+    logic frame_enable;
+
+    sky130_fd_sc_hd__or2_1 clock_input_gate (
+        .A (clk),
+        .B (clock_hold),
+        .X (clock_input)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 clock_frame_gate (
+        .CLK  (clock_input),
+        .GATE (frame_enable),
+        .GCLK (clock_frame)
+    );
+
+    // ------------------------------------------------------------------------
     // Reset and run synchronizers
     // ------------------------------------------------------------------------
     // rst_n clears every register at once, but its release and run both come
-    // from outside this clock domain, so each passes two flops first.
+    // from outside this clock domain, so each passes two flops first. Both
+    // run on the input gate's clock, which stays open until the reset has
+    // passed its synchronizer and a low run has passed both stages.
     logic [1:0] reset_sync;
     logic [1:0] run_sync;
     logic       reset_n;
     logic       run_synced;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock_input or negedge rst_n) begin
         if (!rst_n) reset_sync <= '0;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
     assign reset_n = reset_sync[1];
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clock_input or negedge reset_n) begin
         if (!reset_n) run_sync <= '0;
         else          run_sync <= {run_sync[0], run};
     end
 
     assign run_synced = run_sync[1];
+
+    assign clock_hold   = reset_n && power_down && !run && run_sync == 2'b00;
+    assign frame_enable = run_synced || !power_down;
 
     // ------------------------------------------------------------------------
     // Next state
@@ -108,7 +142,7 @@ module sequencer (
     // ------------------------------------------------------------------------
     // State and registered outputs
     // ------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clock_frame or negedge reset_n) begin
         if (!reset_n) begin
             state            <= OFF;
             count            <= '0;

@@ -41,6 +41,11 @@ module sequencer_sync_tb;
         edge_time = $realtime;
     end
 
+    // Any change on either internal clock, for the power-down checks
+    int clock_changes = 0;
+
+    always @(dut.clock_input or dut.clock_frame) clock_changes++;
+
     int power_down_fall, power_down_rise;
     int reset_fall, reset_rise;
     int zero_fall, zero_rise;
@@ -73,6 +78,14 @@ module sequencer_sync_tb;
         check({name, ": outputs at reset levels"},
               power_down === 1'b1 && reset_integrator === 1'b1 && zero === 1'b1 &&
               sample === 1'b0 && sample_valid === 1'b0);
+    endtask
+
+    task automatic check_clocks_still(input string name, input int cycles);
+        int previous;
+
+        previous = clock_changes;
+        wait_edges(cycles, 0.5 * PERIOD);
+        check({name, ": no clock pin toggles while powered down"}, clock_changes == previous);
     endtask
 
     // Phases of the frame that starts at edge start, and the drain after it.
@@ -150,6 +163,35 @@ module sequencer_sync_tb;
         @(posedge power_down);
         check_frame(name, start);
         check_reset_levels({name, ", after drain"});
+        check_clocks_still({name, ", after drain"}, 20);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run pulse shorter than a period
+    // ------------------------------------------------------------------------
+    // The pulse is caught by the first synchronizer stage only. The gate must
+    // stay open until the one has passed both stages, so the pulse wakes the
+    // channel on the third edge and runs one whole frame.
+    task automatic run_pulse(input string name);
+        int run_edge;
+        int start;
+
+        wait_edges(1, 0.6 * PERIOD);
+        run      = 1'b1;
+        run_edge = edges;
+        wait_edges(1, 0.3 * PERIOD);
+        run = 1'b0;
+
+        @(negedge power_down);
+        check({name, ": power_down falls on the third edge after run"},
+              edges - run_edge == 3 && $realtime == edge_time);
+
+        @(negedge reset_integrator);
+        start = edges;
+        @(posedge power_down);
+        check_frame(name, start);
+        check_reset_levels({name, ", after drain"});
+        check_clocks_still({name, ", after drain"}, 20);
     endtask
 
     // ------------------------------------------------------------------------
@@ -175,6 +217,7 @@ module sequencer_sync_tb;
         rst_n = 1'b1;
         wait_edges(8, 0.5 * PERIOD);
         check_reset_levels("release with run low");
+        check_clocks_still("release with run low", 20);
 
         // run raised across one clock period
         run_frame("run 1 ps after an edge", STEP);
@@ -184,6 +227,8 @@ module sequencer_sync_tb;
         run_frame("run at three quarters", 0.75 * PERIOD);
         run_frame("run 1 ns before an edge", PERIOD - 1.0);
         run_frame("run 1 ps before an edge", PERIOD - STEP);
+        run_pulse("run pulse of 0.7 periods");
+        run_frame("run after a short pulse", 0.25 * PERIOD);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequencer synchronizer checks failed");
