@@ -8,9 +8,9 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-plot channel edge-charge signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow layout layout-plot channel edge-charge signoff unit test crossings crossing_cases clean FORCE
 
-all: rtl layout
+all: rtl flow layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -21,6 +21,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.f rtl/sequencer.sv rtl/sequencer_cosim.sv
 	iverilog -g2012 -Wall -o $@ -c rtl/sequencer.f rtl/sequencer_cosim.sv
 
 rtl: build/rtl/sequencer.vvp
+
+# ----------------------------------------------------------------------------
+# Routed sequencer, stock flow
+# ----------------------------------------------------------------------------
+FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+build/flow/sequencer.cdl: $(FLOW_SOURCES)
+	flow/run.sh
+
+flow: build/flow/sequencer.cdl
 
 # ----------------------------------------------------------------------------
 # Drawn integrator core
@@ -102,7 +112,7 @@ edge-charge: rtl layout
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 # signoff run exits 0 on PASS and OPEN; each verdict line is kept for CI.
-signoff: rtl layout
+signoff: rtl flow layout
 	mkdir -p build
 	set -e; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
