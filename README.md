@@ -85,7 +85,7 @@ and the tests, which are `signoff run` on each configuration in signoff/ followe
 
     make test
 
-`make test` is what CI runs (`.ci/run`). Both build the sequencer for d_cosim and the integrator layout (build/layout/integrator.gds) first. Three longer runs stay out of CI and record their results in doc/:
+`make test` is what CI runs (`.ci/run`). Both build the sequencer for d_cosim, the routed sequencer (build/flow, by flow/run.sh through the stock OpenROAD flow) and the integrator layout (build/layout/integrator.gds) first. Three longer runs stay out of CI and record their results in doc/:
 
 | Command | What it runs | Record |
 |---|---|---|
@@ -95,7 +95,7 @@ and the tests, which are `signoff run` on each configuration in signoff/ followe
 
 ## 3 Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), GNU make, and Python 3 with NumPy and pytest. The layout picture needs the klayout Python module ($PYTHON_EXE). The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn integrator.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, GNU make, and Python 3 with NumPy and pytest. The layout picture needs the klayout Python module ($PYTHON_EXE). The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn integrator.
 
 ## 4 Contents
 
@@ -104,9 +104,10 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | circuits/ | One SPICE subcircuit per block: bias, ota, integrator, readout, sample_hold, and the channel top level |
 | layout/ | The Magic Tcl script of the drawn integrator core and the script of its picture |
 | rtl/ | The sequencer and its d_cosim wrapper |
+| flow/ | The stock-flow settings and constraints of the sequencer, the script that routes it, its clock input check and the reader of its reports |
 | benches/ | ngspice decks (transfer, offset, wakeup, stability, loop, startup, noise), the shared fixture, the photodetector model and the figure script measure.py |
 | signoff/ | The sign-off configurations of the channel and the drawn integrator, the locked limits and the pending list |
 | crossings/ | The crossing corners, which include the channel's sign-off configuration, and the table script |
 | edge/ | The edge-charge bench and its configuration |
-| tests/ | Tests of measure.py, the crossing tables and the sequencer synchronizers, test inputs (cases/) and the planted faults (faults/) |
+| tests/ | Tests of measure.py, the crossing tables, the sequencer synchronizers and the flow reports, test inputs (cases/) and the planted faults (faults/) |
 | doc/ | The design review table, the log of design failures, the crossing runs and the figures |
