@@ -46,9 +46,10 @@ module sequencer (
     // high. An or2 rather than an and2 makes the gated clock idle high, so a
     // hold that a register raises just after a rising edge cuts no pulse.
     // Only run and rst_n move the hold at other times, and each can shorten
-    // one low phase of the gated clock. That phase matters only to the run
-    // synchronizer, since the reset synchronizer is settled, the frame gate's
-    // enable is low and every register behind that gate has D equal to Q.
+    // one low phase of the gated clock. A reset clears the registers anyway.
+    // Otherwise that phase matters only to the run synchronizer, because the
+    // reset synchronizer is settled, the frame gate's enable is low and every
+    // register behind that gate has D equal to Q.
     logic clock_hold;
     logic clock_input;
     logic clock_frame;
