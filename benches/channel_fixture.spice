@@ -1,8 +1,8 @@
 * ============================================================================
 * channel_fixture.spice  Channel, detector, sources and ADC load
 * ============================================================================
-* The including deck adds a sequencer on clk, rst_n and run, and drives
-* run and light and sets dark_on.
+* The including deck adds the bench clock and a sequencer on clk, rst_n and
+* run, drives run and light, and sets dark_on.
 
 .include circuits/channel.spice
 .include benches/photodetector.spice
@@ -13,10 +13,8 @@
 Vdd       vdd       0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Bench clock, reset and reference
+* Reset and reference
 * ----------------------------------------------------------------------------
-* 1 MHz, 5 ns edges, rising on whole microseconds
-Vclk   clk_source 0 PULSE(0 {vdd} 1u 5n 5n 495n 1u)
 Rclk   clk_source clk 1k
 Vrst   rst_source 0 PWL(0 0 0.3u 0 0.305u {vdd})
 Rrst   rst_source rst_n 1k

@@ -25,6 +25,7 @@ READ_CYCLE = 63.5          # held output read in the middle of cycle 63
 MOVE_CYCLE = 49            # input node averaged over cycle 49
 FRAME_CYCLES = 64
 FULL_SCALE = 0.5           # V
+FRAME_TOLERANCE = 0.05e-6  # s, on the spacing of frame starts
 
 
 # ----------------------------------------------------------------------------
@@ -266,6 +267,14 @@ def wakeup(folder):
     starts = [start for start in frame_starts(table) if start > release]
     if len(starts) < 3:
         raise MeasureError(f"{len(starts)} frames after wake, wakeup needs 3")
+
+    # The sequencer runs on transistors here, so a run whose logic lost its
+    # state is refused rather than read.
+    if len(releases) > 1 or crossings(time, column(table, "v(power_down)"), level, "rise"):
+        raise MeasureError("power_down moved again after the release")
+    for first, second in zip(starts[:2], starts[1:3]):
+        if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:
+            raise MeasureError(f"frames {(second - first) / 1e-6:.3f} us apart, not {FRAME_CYCLES}")
     held = held_outputs(table, starts[:3])
     if held[2] == 0:
         raise MeasureError("steady-state sample is zero")

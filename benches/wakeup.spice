@@ -14,10 +14,9 @@ Column front end wake-up bench
 Vrun   run_source 0 PWL(0 0 17.5u 0 17.505u {vdd})
 Vlight light 0 10
 
-* The kit's cells make each time point about ten times dearer than the
-* channel alone, so this run relaxes reltol to 1e-3 and caps the step at
-* 100 ns. The held outputs it compares come from one run and move together.
-.options reltol=1e-3
+* Gear integration and a step of at most 100 ns. With the trapezoidal rule
+* the kit's cells ring on their ns edges and the controller loses its state.
+.options method=gear
 
 .save v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
 

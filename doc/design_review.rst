@@ -150,18 +150,35 @@ and where the design stands on it.
        nanoamperes at the fast corner, so an ungated sequencer clock breaks
        the power-down row.
      - serious
-     - The clock is to enter through one 2-input gate held off by the
-       asynchronous enable, with the run synchronizer and the kit's clock
-       gate behind it. Not built yet.
-     - ``signoff/pending`` row ``sequencer_power_down_current``.
+     - clk enters one sky130_fd_sc_hd__or2_1, held high while the
+       controller is off, the reset is released and run is low at the pin
+       and in both synchronizer stages. The synchronizers run on its
+       output and the frame registers behind the kit's dlclkp. The flow
+       keeps the or2 as the only load on clk and builds no clock tree. The
+       routed netlist alone drew 32.9 nA powered down at ff, 70 C, 1.98 V.
+     - ``tests/test_sequencer.py`` (no internal clock edge for 20 cycles
+       after each drain and after a release with run low, a run pulse
+       shorter than a period, three broken holds rejected);
+       ``flow/check_clock.py`` in ``make flow``; ``wakeup``
+       (``idd_pd_na`` with the routed sequencer on the channel supply).
    * - R3-2
-     - A model of affine stages with scalar gains has zero endpoint
-       nonlinearity by construction.
+     - Every stage of the model was affine with scalar parameters, so its
+       endpoint nonlinearity was zero by construction, and a channel
+       bowing by 0.1% of full scale would still read 0.00% in the model's
+       record.
      - serious
-     - Stage tables of five or more levels from block sweeps, with a wake
-       term. Not built yet.
-     - ``signoff/pending`` rows ``channel_model`` and
-       ``frontend:spec:model_gain``.
+     - Each stage of ``model/channel_model.sv`` is a table of five or more
+       levels from a block sweep at the same corner (charge to vint -
+       vsum, the readout, and the sample-and-hold with its level-dependent
+       pedestal), interpolated piecewise linearly, plus its offset. The
+       first frame after wake carries a term from the bias settling time.
+       The model stops on a parameter file with fewer than five levels or
+       inputs out of order.
+     - ``model`` (``gain_error_pct``, ``model_transimpedance_mohm``, and
+       the planted fault ``readout_csa_short_model``);
+       ``tests/test_channel_model.py`` (a bowed readout table gives its
+       hand-computed 0.4% endpoint nonlinearity, and swapped and missing
+       levels stop the model).
    * - R3-3
      - Tian's method is an AC run about an operating point, where a
        co-simulated sequencer has seen no clock edge.
@@ -175,10 +192,9 @@ and where the design stands on it.
      - Measured from run, wake-up takes 6 to 7 us.
      - minor
      - The wake row starts at the release of power_down, as the
-       specification states. The delay from run is to be given in the
-       datasheet.
-     - ``wakeup`` (``wake_start_us``); ``signoff/pending`` row
-       ``datasheet``.
+       specification states. The datasheet gives the delay from run as
+       well.
+     - ``wakeup`` (``wake_start_us``); ``doc/datasheet.rst`` section 5.1.
    * - R3-5
      - With the routed sequencer on transistors the wakeup run becomes the
        longest.
@@ -208,9 +224,11 @@ and where the design stands on it.
      - The flow bench reads its own slack and violations.
      - minor
      - Not taken. The logic is judged by the locked command-bench rows of
-       the flow. Not built yet.
-     - ``signoff/pending`` rows ``frontend:spec:sequencer_routing`` and
-       the four slack rows.
+       the flow. ``flow/run.sh`` times the routed design with OpenSTA at
+       each corner, one corner loaded at a time, with the 5% derate, and
+       ``flow/report.py`` refuses a missing or garbled report.
+     - ``flow`` (``route_violations`` and the four slacks);
+       ``tests/test_flow.py``.
 
 4 Review of the First Landing
 -----------------------------

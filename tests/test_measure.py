@@ -215,6 +215,29 @@ def test_wakeup_known_answers(tmp_path, first):
     assert result["idd_pd_na"] == pytest.approx(40.0, rel=1e-3)
 
 
+def wakeup_supply(time):
+    return np.where(time < 50.1 * US, 40e-9, 45e-6)
+
+
+def test_wakeup_refuses_power_down_rising_again(tmp_path):
+    columns, starts = channel_run(50 * US, 3, [0.5, 0.5, 0.5], supply=wakeup_supply)
+    columns["v(power_down)"] = logic(columns["time"], [50 * US, 150 * US], True)
+    write_table(tmp_path / "wakeup.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(str(tmp_path))
+
+
+def test_wakeup_refuses_a_short_frame(tmp_path):
+    # Frame 2 starts one cycle early, as when the controller skips a count.
+    columns, starts = channel_run(50 * US, 3, [0.5, 0.5, 0.5], supply=wakeup_supply)
+    resets = [starts[0], starts[0] + 51 * US, starts[1] - US, starts[1] + 51 * US,
+              starts[2], starts[2] + 51 * US]
+    columns["v(reset_integrator)"] = logic(columns["time"], resets, True)
+    write_table(tmp_path / "wakeup.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(str(tmp_path))
+
+
 def test_startup_worst_of_both_outputs(tmp_path):
     time = np.linspace(0, 80 * US, 8001)
     settle_a = np.where(time < 22 * US, 2e-6 * 1.004, 2e-6)
