@@ -198,14 +198,26 @@ script.
      - With the routed sequencer on the kit's cells the run had not
        finished after 25 minutes at the typical corner.
      - The 1,212 transistors of the routed sequencer make each time point
-       about ten times dearer than the channel alone, and the channel took
-       about 100 points a microsecond at reltol 1e-4 (20 us runs with
+       about ten times dearer than the channel alone (20 us runs with
        ``rusage``: 2,110 accepted points and 16,597 iterations of 12.7 ms).
      - The powered-down lead-in is 20 us, so the 10 us window starts 10 us
-       after reset (the front end's current there is 0.15 nA above its
-       value at 40 to 50 us at the fast corner). This deck sets reltol to
-       1e-3 and the largest step to 100 ns, which cut the time of a 20 us
-       run from 270 s to 83 s. On the co-simulated fixture at tt the larger
-       step moved wake_error_pct from 0.038% to 0.023% and wake_start_us
-       from 4.000 to 4.006, and reltol 1e-3 then moved nothing by more
-       than 0.0001%. The supply currents did not change.
+       after reset (at the fast corner the front end's current there is
+       0.15 nA above its value at 40 to 50 us), and the largest step is
+       100 ns. The run still takes tens of minutes a corner (section 4 of
+       the datasheet gives the time).
+   * - wakeup
+     - The routed sequencer released power_down and then raised it again
+       within 1 ns, or lost its state at the end of the wake count, in
+       12 us runs at reltol 1e-3 with trapezoidal or Gear integration, and
+       at reltol 1e-4 with Gear and the clock as a PULSE source. The
+       netlist itself passes the synchronizer bench in Icarus with the
+       kit's cell models.
+     - The simulator stepped across the 5 ns clock ramp at the or2 input
+       in 1 to 2 ns, and with the trapezoidal rule the cells' fast nodes
+       rang, so the clock gate behind the or2 made false edges.
+     - Gear integration at reltol 1e-4, and the clock ramp written as a
+       PWL in 0.5 ns steps so that every edge is resolved. The 12 us run
+       then gave power_down on the third edge after run and
+       reset_integrator 4 cycles later, as in Icarus. ``wakeup()`` refuses
+       a run in which power_down moves again or frames are not 64 cycles
+       apart.
