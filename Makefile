@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout layout-plot channel edge-charge linearity signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow layout layout-plot channel edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -122,6 +122,14 @@ linearity: rtl layout
 	$(PYTHON) benches/model.py linearity $(LINEARITY_DIR)/model/spec/model/tt $(LINEARITY) \
 	  $(LINEARITY_DIR)/transfer/spec/transfer/tt
 	cat $(LINEARITY)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+# Made from the waveforms of the last sign-off run and the model record of
+# the last linearity run; the datasheet names the runs.
+plots:
+	$(PYTHON) doc/plot_figures.py build/signoff/frontend doc/figures $(LINEARITY_DIR)/linearity_record.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -629,6 +629,12 @@ def linearity(run, output, transfer_run=None):
             handle.write(f"# transistor figures from {transfer_run}/post.log (6 levels)\n")
         for name, value in results.items():
             handle.write(f"{name} = {value:.6g}\n")
+
+    # The record itself, photocurrent and held out - vref, for the datasheet plot
+    with open(os.path.splitext(output)[0] + "_record.txt", "w") as handle:
+        handle.write("# photocurrent (A)  held out - vref (V)\n")
+        for row in rows:
+            handle.write(f"{row[1]:.9e}  {row[2]:.9e}\n")
     return results
 
 
