@@ -10,16 +10,15 @@
 * Bench clock
 * ----------------------------------------------------------------------------
 * 1 MHz with 5 ns linear edges, rising on whole microseconds, as in the
-* co-simulated fixture. Each ramp is written in 0.5 ns steps because the
-* simulator otherwise steps across the or2's input ramp in 1 to 2 ns, and the
-* clock gate behind it then makes false edges that corrupt the controller.
+* co-simulated fixture. Each ramp is written in 1 ns segments, which puts a
+* time point on every nanosecond of the or2's input ramp. Left to itself the
+* simulator stepped across the ramp, and the clock gate behind the or2 then
+* made false edges that corrupted the controller.
 * The repeat time must equal a listed point exactly, so the first is 1u.
 Vclk   clk_source 0 PWL(0 0  1u 0
-+ 1000.5n {0.1*vdd}  1001n {0.2*vdd}  1001.5n {0.3*vdd}  1002n {0.4*vdd}  1002.5n {0.5*vdd}
-+ 1003n {0.6*vdd}  1003.5n {0.7*vdd}  1004n {0.8*vdd}  1004.5n {0.9*vdd}  1005n {vdd}
++ 1001n {0.2*vdd}  1002n {0.4*vdd}  1003n {0.6*vdd}  1004n {0.8*vdd}  1005n {vdd}
 + 1495n {vdd}
-+ 1495.5n {0.9*vdd}  1496n {0.8*vdd}  1496.5n {0.7*vdd}  1497n {0.6*vdd}  1497.5n {0.5*vdd}
-+ 1498n {0.4*vdd}  1498.5n {0.3*vdd}  1499n {0.2*vdd}  1499.5n {0.1*vdd}  1500n 0
++ 1496n {0.8*vdd}  1497n {0.6*vdd}  1498n {0.4*vdd}  1499n {0.2*vdd}  1500n 0
 + 2000n 0) r=1u
 
 * ----------------------------------------------------------------------------

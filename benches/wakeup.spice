@@ -16,7 +16,8 @@ Vlight light 0 10
 
 * Gear integration and a step of at most 100 ns. With the trapezoidal rule
 * the kit's cells ring on their ns edges and the controller loses its state.
-.options method=gear
+* Bypass skips the cells that have not moved, which is most of them.
+.options method=gear bypass=1
 
 .save v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
 

@@ -216,7 +216,7 @@ script.
        in 1 to 2 ns, and with the trapezoidal rule the cells' fast nodes
        rang, so the clock gate behind the or2 made false edges.
      - Gear integration at reltol 1e-4, and the clock ramp written as a
-       PWL in 0.5 ns steps so that every edge is resolved. The 12 us run
+       PWL in 1 ns steps so that every edge is resolved. The 12 us run
        then gave power_down on the third edge after run and
        reset_integrator 4 cycles later, as in Icarus. ``wakeup()`` refuses
        a run in which power_down moves again or frames are not 64 cycles
