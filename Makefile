@@ -128,8 +128,12 @@ linearity: rtl layout
 # ----------------------------------------------------------------------------
 # Made from the waveforms of the last sign-off run and the model record of
 # the last linearity run; the datasheet names the runs.
+PLOT_TRANSFER_RUN ?= build/signoff/frontend
+PLOT_WAKEUP_RUN   ?= build/signoff/frontend
+
 plots:
-	$(PYTHON) doc/plot_figures.py build/signoff/frontend doc/figures $(LINEARITY_DIR)/linearity_record.txt
+	$(PYTHON) doc/plot_figures.py $(PLOT_TRANSFER_RUN) $(PLOT_WAKEUP_RUN) doc/figures \
+	  $(LINEARITY_DIR)/linearity_record.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

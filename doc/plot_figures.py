@@ -2,10 +2,10 @@
 # ============================================================================
 # plot_figures.py  Datasheet plots from a sign-off run
 # ============================================================================
-"""Usage: plot_figures.py RUN_FOLDER OUT_FOLDER [LINEARITY_FILE]
+"""Usage: plot_figures.py TRANSFER_RUN WAKEUP_RUN OUT_FOLDER [LINEARITY_RECORD]
 
-RUN_FOLDER is build/signoff/frontend of a finished `signoff run`. The
-transfer and wakeup waveforms are read from its spec/BENCH/CORNER folders
+Each run folder is the --out folder of `signoff sim` or build/signoff/frontend
+of `signoff run`. The waveforms are read from its spec/BENCH/CORNER folders
 with the same functions that give the sign-off figures."""
 
 import os
@@ -22,7 +22,7 @@ import measure  # noqa: E402
 CORNERS = [("tt", "tt, 1.8 V, 27 C"), ("slow", "slow, 1.62 V, -20 C"), ("fast", "fast, 1.98 V, 70 C")]
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
 SIZE = (6.4, 4.2)
-DPI = 110
+DPI = 90
 
 
 # ----------------------------------------------------------------------------
@@ -112,14 +112,14 @@ def plot_wakeup(run, out):
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3):
+    if len(arguments) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
-    run, out = arguments[:2]
-    linearity = arguments[2] if len(arguments) == 3 else None
+    transfer_run, wakeup_run, out = arguments[:3]
+    linearity = arguments[3] if len(arguments) == 4 else None
     os.makedirs(out, exist_ok=True)
-    plot_transfer(run, out, linearity)
-    plot_wakeup(run, out)
+    plot_transfer(transfer_run, out, linearity)
+    plot_wakeup(wakeup_run, out)
     return 0
 
 
