@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout layout-plot channel edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow layout layout-plot channel edge-charge wakeup-routed linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -122,6 +122,12 @@ linearity: rtl layout
 	$(PYTHON) benches/model.py linearity $(LINEARITY_DIR)/model/spec/model/tt $(LINEARITY) \
 	  $(LINEARITY_DIR)/transfer/spec/transfer/tt
 	cat $(LINEARITY)
+
+# ----------------------------------------------------------------------------
+# Wake-up with the routed sequencer on transistors, outside CI
+# ----------------------------------------------------------------------------
+wakeup-routed: rtl flow layout
+	signoff sim routed/routed.toml wakeup_routed --corner fast --samples 0 -j 1 --out build/wakeup_routed
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI

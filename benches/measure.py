@@ -270,7 +270,8 @@ def wakeup(folder):
 
     # The sequencer runs on transistors here, so a run whose logic lost its
     # state is refused rather than read.
-    if len(releases) > 1 or crossings(time, column(table, "v(power_down)"), level, "rise"):
+    rises = crossings(time, column(table, "v(power_down)"), level, "rise")
+    if len(releases) > 1 or any(rise > release for rise in rises):
         raise MeasureError("power_down moved again after the release")
     for first, second in zip(starts[:2], starts[1:3]):
         if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:

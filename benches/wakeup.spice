@@ -2,29 +2,21 @@ Column front end wake-up bench
 * ============================================================================
 * wakeup.spice  Wake from power-down, first frames at 10 nA
 * ============================================================================
-* The routed sequencer runs on the kit's cells, on the channel's supply.
-* Powered down for 20 us, the last 10 us of which give the power-down
-* current. Run rises at 17.5 us, two and a half cycles ahead of the release,
-* because it passes the two-flop synchronizer. power_down is released at
-* 20 us, and frames 1 to 3 start at 24, 88 and 152 us.
+* Powered down for 50 us. Run rises at 47.5 us, two and a half cycles ahead
+* of the release, because it passes the two-flop synchronizer. power_down is
+* released at 50 us, and frames 1 to 3 start at 54, 118 and 182 us.
 .param dark_on = 1
-.include benches/channel_fixture.spice
-.include benches/sequencer_routed.spice
+.include benches/fixture.spice
 
-Vrun   run_source 0 PWL(0 0 17.5u 0 17.505u {vdd})
+Vrun   run_source 0 PWL(0 0 47.5u 0 47.505u {vdd})
 Vlight light 0 10
-
-* Gear integration and a step of at most 100 ns. With the trapezoidal rule
-* the kit's cells ring on their ns edges and the controller loses its state.
-* Bypass skips the cells that have not moved, which is most of them.
-.options method=gear bypass=1
 
 .save v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 217u 0 100n
+tran 10n 247u
 wrdata wakeup.dat v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
 .endc
 .end

@@ -159,8 +159,9 @@ and where the design stands on it.
      - ``tests/test_sequencer.py`` (no internal clock edge for 20 cycles
        after each drain and after a release with run low, a run pulse
        shorter than a period, three broken holds rejected);
-       ``flow/check_clock.py`` in ``make flow``; ``wakeup``
-       (``idd_pd_na`` with the routed sequencer on the channel supply).
+       ``flow/check_clock.py`` in ``make flow``. The routed sequencer is
+       not yet in ``idd_pd_na`` (``signoff/pending`` row
+       ``sequencer_power_down_current``, with its best figure).
    * - R3-2
      - Every stage of the model was affine with scalar parameters, so its
        endpoint nonlinearity was zero by construction, and a channel
@@ -199,8 +200,14 @@ and where the design stands on it.
      - With the routed sequencer on transistors the wakeup run becomes the
        longest.
      - minor
-     - The powered-down lead-in is kept to the 10 us window and its
-       settling. Not built yet.
+     - Worse than planned. With a 20 us lead-in the routed run took about
+       50 minutes to over an hour a corner instead of 4 to 5, because the
+       kit's cells make every time point about ten times dearer and need
+       Gear integration and resolved clock ramps to keep their state, and
+       the fastest settings still lost the count over three frames
+       (``doc/failures.rst``). The routed run is kept out of sign-off as
+       ``make wakeup-routed``, and the sign-off wakeup bench co-simulates
+       the sequencer.
      - ``signoff/pending`` row ``sequencer_power_down_current``.
    * - R3-6
      - The 0 nA transfer point was the first frame after wake, up to 1% off

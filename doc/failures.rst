@@ -194,7 +194,7 @@ script.
        the fall of reset_integrator and refuses a run that ends before
        cycle 63.5. The rerun at the fast corner gave the same bound,
        0.67 uV.
-   * - wakeup
+   * - wakeup, routed
      - With the routed sequencer on the kit's cells the run had not
        finished after 25 minutes at the typical corner.
      - The 1,212 transistors of the routed sequencer make each time point
@@ -203,9 +203,8 @@ script.
      - The powered-down lead-in is 20 us, so the 10 us window starts 10 us
        after reset (at the fast corner the front end's current there is
        0.15 nA above its value at 40 to 50 us), and the largest step is
-       100 ns. The run still takes tens of minutes a corner (section 4 of
-       the datasheet gives the time).
-   * - wakeup
+       100 ns. The run still took over an hour a corner.
+   * - wakeup, routed
      - The routed sequencer released power_down and then raised it again
        within 1 ns, or lost its state at the end of the wake count, in
        12 us runs at reltol 1e-3 with trapezoidal or Gear integration, and
@@ -221,3 +220,30 @@ script.
        reset_integrator 4 cycles later, as in Icarus. ``wakeup()`` refuses
        a run in which power_down moves again or frames are not 64 cycles
        apart.
+   * - wakeup, routed
+     - In the sign-off run of commit b9c3563 the wakeup run had not finished
+       after 60 minutes at any corner.
+     - With eight runs sharing the machine and Gear at reltol 1e-4, the
+       0.5 ns clock segments and the routed cells cost about 11 s for each
+       microsecond of the frames.
+     - Device bypass (most cells do not move between clock edges) and 1 ns
+       clock segments, each checked in a 12 us run to give the same logic
+       timing. Alone they cut that run from 116 s of analysis to 90 s and
+       106 s. The bench is allowed 120 minutes.
+   * - wakeup, routed
+     - With bypass and 1 ns clock segments the routed run finished in about
+       50 minutes a corner on commit 18b15ea, but its frames were 71, 67 and
+       72 us apart at tt, slow and fast, and ``wakeup()`` refused the runs.
+       reset_integrator rose 58 cycles after it fell instead of 51. The
+       same routed netlist (6_final.v) runs every frame phase to the cycle
+       in the sequencer bench in Icarus with the kit's cell models.
+     - The logic lost its count in ngspice over the frames. The 12 us runs
+       that cleared bypass and the 1 ns segments covered the wake count
+       only.
+     - Not fixed. The three attempts above are the record. The wakeup
+       bench in sign-off runs the channel with the co-simulated sequencer
+       again, so its supply currents are the front end's alone, and the
+       routed run is kept as ``make wakeup-routed`` (routed/routed.toml).
+       The power-down current of the routed netlist alone, 32.9 nA at ff,
+       70 C, 1.98 V from a 24 us run with Gear at reltol 1e-4 and 0.1 ns
+       clock points, stands in signoff/pending as the best figure.

@@ -227,6 +227,14 @@ def test_wakeup_refuses_power_down_rising_again(tmp_path):
         measure.wakeup(str(tmp_path))
 
 
+def test_wakeup_accepts_power_down_rising_at_reset(tmp_path):
+    # The sequencer's outputs start low and rise under reset, before the run.
+    columns, starts = channel_run(50 * US, 3, [0.5, 0.5, 0.5], supply=wakeup_supply)
+    columns["v(power_down)"] = logic(columns["time"], [0.3 * US, 50 * US], False)
+    write_table(tmp_path / "wakeup.dat", columns)
+    assert measure.wakeup(str(tmp_path))["wake_start_us"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_wakeup_refuses_a_short_frame(tmp_path):
     # Frame 2 starts one cycle early, as when the controller skips a count.
     columns, starts = channel_run(50 * US, 3, [0.5, 0.5, 0.5], supply=wakeup_supply)
