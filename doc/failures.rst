@@ -236,7 +236,9 @@ script.
        72 us apart at tt, slow and fast, and ``wakeup()`` refused the runs.
        reset_integrator rose 58 cycles after it fell instead of 51. The
        same routed netlist (6_final.v) runs every frame phase to the cycle
-       in the sequencer bench in Icarus with the kit's cell models.
+       in the sequencer bench in Icarus with the kit's cell models, whose
+       unit delays only miss five reset-level checks taken 1 ps after
+       rst_n falls.
      - The logic lost its count in ngspice over the frames. The 12 us runs
        that cleared bypass and the 1 ns segments covered the wake count
        only.
@@ -246,4 +248,5 @@ script.
        routed run is kept as ``make wakeup-routed`` (routed/routed.toml).
        The power-down current of the routed netlist alone, 32.9 nA at ff,
        70 C, 1.98 V from a 24 us run with Gear at reltol 1e-4 and 0.1 ns
-       clock points, stands in signoff/pending as the best figure.
+       clock points (not kept as a bench), stands in signoff/pending as the
+       best figure.

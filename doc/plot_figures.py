@@ -91,7 +91,7 @@ def plot_wakeup(run, out):
                                                   gridspec_kw={"height_ratios": [3, 1, 2]})
     upper.plot(time, held * 1e3, color="black", linewidth=0.8)
     upper.set_ylabel("out - vref (mV)")
-    upper.set_title("Wake-up at 10 nA, tt, routed sequencer on transistors")
+    upper.set_title("Wake-up at 10 nA, tt, integrator extracted")
     upper.grid(True, alpha=0.3)
 
     for name, offset in (("v(power_down)", 2.2), ("v(reset_integrator)", 0.0)):
@@ -103,7 +103,7 @@ def plot_wakeup(run, out):
     means = [measure.mean_over(time, supply, start, start + 1.0) for start in edges]
     lower.step(edges + 1.0, np.maximum(means, 1e-12) * 1e6, color="tab:green", linewidth=0.8)
     lower.set_yscale("log")
-    lower.set_ylabel("Supply current,\n1 us mean (uA)")
+    lower.set_ylabel("Front-end supply,\n1 us mean (uA)")
     lower.set_xlabel("Time (us)")
     lower.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,598 @@
+.. ===========================================================================
+.. datasheet.rst  Column front end datasheet
+.. ===========================================================================
+
+Column Front End for a Display-Feedback Imager
+==============================================
+
+1 Function
+----------
+
+The channel integrates a photodetector current of 0 to 10 nA for 50 us on a
+1 pF cap_mim_m3_1 capacitor and delivers the result as a held voltage, out -
+vref, at 50 Mohm (0.5 V full scale) to a column ADC. It is built at
+transistor level on SKY130 and runs from one 1.62 to 1.98 V supply over -20
+to 70 C.
+
+The integrator is a folded-cascode OTA with PMOS inputs whose non-inverting
+input sits at vref. Its output (vint) is read against its own inverting input
+(vsum) by a semi-differential switched-capacitor readout, so the integrator
+offset drops out, and every OTA input is driven during reset. The readout
+stores its own offset in its reset phase. A bottom-plate sample-and-hold
+drives the ADC's sampling capacitor. A self-biased beta-multiplier reference
+with start-up and power-down feeds both OTAs. The sequencer, synthesised
+from SystemVerilog and placed and routed by the kit's stock flow, makes every
+phase from a 1 MHz clock and gates its own clock while the channel is powered
+down.
+
+.. code-block:: text
+
+                    vref (0.45 V)
+                     |              |                |               |
+    detector  in  +--+---------+    | vint  +--------+------+ ro_out +-+-----------+ out
+    ------------->| integrator |----+------>|    readout    |------->| sample_hold |----+--> ADC (Cadc)
+                  | OTA, Cint  |----------->| OTA, 4 x 1 pF |        | Ch 2 pF     |    |
+                  +-----+------+  vsum      +-------+-------+        +------+------+    |
+                        | ibias_int                 | ibias_readout         |           |
+                  +-----+---------------------------+----+                  |           |
+                  | bias: beta multiplier, start-up,     |                  |           |
+                  | power-down                           |                  |           |
+                  +----------------------+---------------+                  |           |
+    clk 1 MHz --> sequencer -------------+--- power_down, reset_integrator, zero, sample
+    run, rst_n    (routed sky130_fd_sc_hd)   +--- sample_valid (to the ADC)
+
+2 Pins
+------
+
+The pins of one channel with its sequencer are listed below. The ports of
+each block are those of its subcircuit in circuits/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V. The sequencer's cells share this supply.
+   * - in
+     - analog in
+     - Photodetector cathode. Held at vref by the integrator, moves less
+       than 1 mV over the input range.
+   * - vref
+     - analog in
+     - Reference, 0.45 V. Sets the input node, the readout and hold
+       references, and the ADC's zero.
+   * - out
+     - analog out
+     - Held output. The ADC converts out - vref.
+   * - clk
+     - logic in
+     - 1 MHz frame clock. Each frame lasts 64 cycles.
+   * - run
+     - logic in
+     - Asynchronous. High starts frames, low ends them after the current
+       frame and powers the channel down.
+   * - rst_n
+     - logic in
+     - Asynchronous reset, active low. Released through two flops.
+   * - sample_valid
+     - logic out
+     - High from cycle 62 to the end of the frame. The held output is
+       valid while it is high.
+
+3 Operating Conditions
+----------------------
+
+The channel is specified under the conditions below, which are also the
+conditions of every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - -20 to 70 C
+     -
+   * - Input current
+     - 0 to 10 nA
+     - Photocurrent, on top of the detector's dark current
+   * - Detector capacitance
+     - 5 pF
+     - Dark current 5 pA at 27 C, doubling every 6 C
+   * - vref
+     - 0.45 V through 1 kohm
+     - See section 7 for what the source must supply
+   * - Clock
+     - 1 MHz, 5 ns edges
+     -
+   * - ADC sampling capacitor
+     - 1 pF from out to vref
+     - Connected as section 6 states
+
+4 Electrical Characteristics
+----------------------------
+
+Every row of the specification is given below with its limit and its
+figure at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
+-20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come
+from the CI run of commit bf0d656 (``.ci/run`` on a clean clone, which runs
+``make test``). In the Netlist
+column, extracted means the channel with the integrator from its extracted
+layout (capacitance only) and the other blocks from their schematics with
+estimated wire loads, and model means the real-number model with parameters
+from block runs at that corner. The sequencer is co-simulated in Icarus on
+its own supply, so the supply currents are the front end's alone. An empty
+cell is a corner that the row does not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 9 9 9 19
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Netlist
+   * - Transimpedance, typical (Mohm)
+     - 48.5 to 51.5
+     - 49.35
+     -
+     -
+     - extracted
+   * - Transimpedance, every corner (Mohm)
+     - 42 to 59
+     - 49.35
+     - 43.85
+     - 55.92
+     - extracted
+   * - Integral nonlinearity, endpoint line (% of span)
+     - at most 1
+     - 0.011
+     - 0.009
+     - 0.012
+     - extracted
+   * - Input node movement, 0 to 10 nA (uV)
+     - at most 1000
+     - 445
+     - 505
+     - 401
+     - extracted
+   * - Zero-input output, 3 sigma of 20 mismatch samples (% of full scale)
+     - -2 to 2
+     - -0.281
+     - -0.232
+     - -0.284
+     - extracted
+   * - Power-down release to integration start (us)
+     - at most 5
+     - 4.00
+     - 4.00
+     - 4.00
+     - extracted
+   * - First sample after wake against steady state, 10 nA (%)
+     - at most 1
+     - 0.038
+     - 0.063
+     - 0.018
+     - extracted
+   * - Supply current, active, front end (uA)
+     - at most 100
+     - 40.4
+     -
+     -
+     - extracted
+   * - Supply current, powered down, front end (nA)
+     - at most 100
+     -
+     -
+     - 7.81
+     - extracted
+   * - Integrator OTA phase margin in the channel, worst phase (deg)
+     - at least 55
+     - 87.2
+     - 88.6
+     - 85.7
+     - extracted
+   * - Integrator OTA phase margin, drawn block alone (deg)
+     - at least 55
+     - 85.2
+     - 85.6
+     - 84.7
+     - extracted
+   * - Readout OTA phase margin, worst phase (deg)
+     - at least 55
+     - 81.6
+     - 88.4
+     - 74.4
+     - extracted
+   * - Bias settling after supply ramp and wake (%)
+     - at most 1
+     - 3.6e-14
+     - 1.3e-14
+     - 7.6e-11
+     - schematic
+   * - Input-referred noise, estimate from .noise (pA rms)
+     - at most 20, stretch
+     - 13.3
+     - 12.3
+     - 14.2
+     - extracted
+   * - Model transfer gain against the transistors (%)
+     - at most 2
+     - 0.084
+     - 0.109
+     - 0.044
+     - model
+   * - Model transimpedance, typical (Mohm)
+     - 48.5 to 51.5
+     - 49.41
+     -
+     -
+     - model
+
+The plot below shows the held output against the photocurrent at the three
+corners and its deviation from the endpoint line, from the transfer runs of
+the same CI run, with the model's 64-level record at tt (section 9)
+beside them. It is made by ``make plots`` (doc/plot_figures.py).
+
+.. image:: figures/transfer.png
+   :width: 70%
+
+5 Frame Timing
+--------------
+
+A frame lasts 64 cycles of clk, counted from the fall of reset_integrator.
+Integration runs from that edge to the fall of zero, exactly 50 cycles. The
+readout and the sample-and-hold make their own break-before-make edges from
+each phase, a few nanoseconds apart, with bottom plates opening first. The
+phases of one frame are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Cycle
+     - Event
+   * - 0
+     - reset_integrator falls. Integration starts.
+   * - 50
+     - zero falls. The readout freezes vint - vsum and starts its transfer.
+   * - 51
+     - reset_integrator rises. sample rises and the hold capacitor tracks
+       ro_out.
+   * - 60
+     - sample falls. The top switch opens, which is the hold instant.
+   * - 62
+     - zero rises and sample_valid rises.
+   * - 64
+     - Cycle 0 of the next frame.
+
+When run falls, the current frame is completed, and power_down rises 64
+cycles after the last sample_valid so that the ADC has a whole frame to
+convert. If run rises again during that drain, a frame starts on the clock
+edge after run has passed its synchronizer, with no wake count, because the
+channel is still powered.
+
+5.1 Wake-up
+~~~~~~~~~~~
+
+Two delays are given for wake-up, because run is asynchronous to clk. From
+the release of power_down (the specification's wake row), integration starts
+exactly 4 cycles later. From the rising edge of run, power_down falls on the
+second or third rising edge of clk, since run passes a two-flop
+synchronizer, so integration starts 6 to 7 us after run rises. The first
+sample after wake-up is within 0.063% of a steady-state sample at
+10 nA (section 4). Inside the sequencer the clock stops at the edge that
+raises power_down and starts again when run rises.
+
+The plot below shows the wakeup run at tt of the same CI run: out - vref, the
+power_down and reset_integrator phases, and the front end's supply current
+averaged over each clock cycle.
+
+.. image:: figures/wakeup.png
+   :width: 70%
+
+6 Column ADC Interface
+----------------------
+
+The ADC converts out - vref. Its sampling capacitor shares the hold node
+with Ch (2 pF), so it must be connected to out before sample rises at cycle
+51 and kept there until sample_valid rises at cycle 62. The hold instant is
+the opening of the top switch at cycle 60, and the held value is valid from
+the rise of sample_valid to cycle 51 of the next frame. The figures of
+section 4 are taken with Cadc of 1 pF from out to vref, read at cycle 63.
+With a larger Cadc, ro_out must still settle on Ch + Cadc through the top
+switch within the 9 cycles of tracking.
+
+7 Reference Input
+-----------------
+
+vref is the integrator's input level and the readout's and hold's reference,
+so every phase edge draws charge from it. Through the bench's 1 kohm source
+the channel kicks vref by up to 17 mV at tt, 10 mV at slow and 25 mV at fast
+(transfer runs of section 4), most at cycles 50 and 51 where zero falls and
+reset_integrator and sample rise. vref is back within 0.1 mV about 3 us
+later, well before the hold instant at cycle 60, and within 0.05 mV at cycle
+63 where out - vref is read, so the figures of section 4 include the kicks.
+A source of lower impedance is better. A 16-channel array that shares one
+vref sees the kicks of all its channels at the same edges, so the shared
+source must hold 16 times the charge within the same time (its impedance
+about 16 times lower, about 60 ohm, for the same kick).
+
+8 Noise
+-------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run, so the input-referred noise is an estimate from .noise. Each
+sampled noise is counted once, where its charge is frozen: the integrator's
+reset (kT/C on Cint and the OTA noise on Cdet, at the release of reset), the
+end of integration (readout sampling at the fall of zero) and the opening of
+the hold's top switch. Each term is the .noise output integrated over its
+band at that node in that phase, carried to the held output by gains from AC
+runs at the same corner, and referred to the input through 50 us / Cint. The
+reference's own noise is left out. The terms are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term (pA rms, input-referred)
+     - tt
+     - slow
+     - fast
+   * - Reset release, cycle 0
+     - 10.3
+     - 9.43
+     - 11.1
+   * - End of integration, cycle 50
+     - 8.27
+     - 7.66
+     - 8.76
+   * - Top switch opening, cycle 60
+     - 1.61
+     - 1.63
+     - 1.58
+   * - Total
+     - 13.3
+     - 12.3
+     - 14.2
+
+9 Real-Number Model
+-------------------
+
+The real-number model, model/channel_model.sv, stands in for the channel in
+chip-level simulation. It has the channel's ports, with in, vref and out as
+real values (in as the current into the input node, photocurrent plus dark
+current), and it takes the sequencer's phases. Its stages follow the signal
+path:
+
+.. code-block:: text
+
+    vint - vsum   = integrator_offset + integrator(Q),  Q = integral of I over integration
+    ro_out - vref = readout_offset    + readout(vint - vsum)
+    out - vref    = hold_pedestal     + hold(ro_out - vref)
+
+Each function is a table of at least five levels, interpolated linearly
+between levels and extended along its end segments, so the model keeps the
+bow of each stage. The first frame after power_down is released is scaled by
+1 - exp(-(t - wake_delay) / wake_tau), where t is the time from the release
+to the start of integration. Integration runs from the fall of
+reset_integrator to the fall of zero, ro_out is formed while zero is low,
+and out tracks ro_out while sample is high and holds from its fall.
+
+The model bench (``model``) makes the parameters at each sign-off corner
+from block runs of the drawn and extracted integrator (loaded by the
+readout, 0 to 12 nA in five levels with the corner's dark current), the
+readout (six levels from 0 to 0.7 V, loaded by the sample-and-hold and
+Cadc), the sample-and-hold (six levels), and the bias with two OTA loads
+(wake delay and time constant). It writes them to a text file, runs the
+model in Icarus under the sequencer at 0 and 10 nA, and compares its
+transimpedance with that of the channel on transistors, which the same
+bench runs at 0 and 10 nA. The table below gives the agreement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Model transimpedance (Mohm)
+     - 49.41
+     - 43.92
+     - 55.95
+   * - Transistor transimpedance, same bench (Mohm)
+     - 49.36
+     - 43.87
+     - 55.93
+   * - Gain error (%, limit 2)
+     - 0.084
+     - 0.109
+     - 0.044
+   * - Integrator offset (mV)
+     - -0.796
+     - -0.695
+     - -0.526
+   * - Readout offset (mV)
+     - 0.001
+     - 0.005
+     - 0.007
+   * - Hold pedestal (mV)
+     - -0.116
+     - 0.016
+     - -0.073
+   * - Wake delay and time constant (ns)
+     - 135 and 47
+     - 294 and 46
+     - 86 and 22
+
+The model is compiled with the sequencer's sources and takes its parameter
+file from a plusarg::
+
+    iverilog -g2012 -o bench.vvp -c rtl/sequencer.f model/channel_model.sv bench.sv
+    vvp bench.vvp +channel_parameters=channel_parameters.txt
+
+Without a file it uses the design values (Cint of 1 pF and unity readout and
+hold), and ``expected_output(current)`` gives the held out - vref for a
+constant current over one integration. The model stops on a parameter file
+with a missing or unknown entry, fewer than five levels in a table, or
+levels out of order. ``make linearity`` runs the 64-level record and 50
+wake-up cycles on the model, outside CI. Run on commit 970b02b with the
+parameters of its own model bench run at tt, it gave an endpoint
+nonlinearity of 0.0056% over 64 levels, against 0.0105% for the
+transistors' six levels in the transfer run beside it (extracted
+integrator), and in every one of the 50 wake-up cycles integration started
+4.00 us after the release with a first frame equal to the third.
+
+The wake term from the bias run is negligible, because the bias settles in
+well under a microsecond against the 4 us before integration starts. The
+transistors' first frame after wake differs from steady state by a few
+hundredths of a percent (section 4), an amount that moved by 0.015% when
+the largest simulation step was changed, and the model does not reproduce
+it.
+
+10 Sequencer
+------------
+
+The sequencer (rtl/sequencer.sv) is a four-state controller (off, wake,
+frame, drain) with a 6-bit frame counter and registered outputs. rst_n
+clears every register asynchronously and is released through a two-flop
+synchronizer, and run passes a two-flop synchronizer.
+
+While the channel is powered down no cell behind the clock input toggles.
+clk enters one sky130_fd_sc_hd__or2_1 whose other input holds its output
+high while the controller is off, the reset has been released and run is
+low at the pin and in both synchronizer stages. An or2 was chosen so that
+the gated clock idles high, and a hold raised by a register just after a
+rising edge cuts no pulse. The synchronizers run on the or2's output, and
+the frame registers behind the kit's clock gate (sky130_fd_sc_hd__dlclkp_1),
+enabled by the synchronized run or the controller not off.
+
+The sequencer is placed and routed from source by the kit's stock OpenROAD
+flow (flow/run.sh, platform sky130hd) in the build, before sign-off. The
+flow builds no clock tree on clk, and ``flow/check_clock.py`` fails the
+build unless clk reaches exactly one pin, the or2's input, and the or2
+drives the dlclkp. The routed netlist is written by OpenROAD's write_cdl for
+simulation on the kit's cells (``make wakeup-routed``, section 12). The
+results are given in the table below. The slack figures come from OpenSTA on the routed design,
+one corner loaded at a time, with a 5% derate, on the kit's
+ss_n40C_1v60 and ff_n40C_1v95 Liberty (the views with the least slack near
+the sign-off corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Cells, with 16 tap cells
+     - 98 and 16
+     -
+   * - Die
+     - 50 by 50 um
+     -
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Setup slack, slow and fast (ns)
+     - 795.3 and 799.3
+     - at least 0
+   * - Hold slack, slow and fast (ns)
+     - 0.448 and 0.170
+     - at least 0
+   * - Sequencer bench failures
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+
+The self-checking bench (benches/sequencer_tb.sv) runs the sequencer with
+the model in Icarus. It checks every phase edge of each frame to the cycle,
+the wake count from the release of power_down, the release two or three
+edges after run, run falling in integration and in hold, run rising again
+during the drain, rst_n asserted in each phase, and the held output of each
+frame against the model's expected value (1 uV in steady frames, 1% of full
+scale for the first frame after wake). The reset test
+(benches/sequencer_reset_tb.sv) holds rst_n low with every other input
+unknown, clocks through every edge to and from x and z, releases with known
+inputs, and counts unknown output bits. A planted fault that ends
+integration at cycle 49 is caught by the bench.
+
+11 Drawn Integrator Core
+------------------------
+
+The integrator cell (OTA, Cint, reset switch and its dummy, reset drivers and
+power-down clamp) is drawn by layout/integrator.tcl from the kit's device
+generators. The input pair is four units a side in a common-centroid
+ABBA/BAAB array with dummies at the row ends, in its own n-well tied to the
+tail. The folding sinks and the PMOS mirror and cascodes are interdigitated.
+An n-tap ring surrounds the PMOS devices and a p-tap ring the NMOS devices.
+Cint is one cap_mim_m3_1 square above the reset switch and its dummy, with
+its top plate on in. Every port is labelled on metal, and in_sense is a pin
+of its own that channel.spice joins to in.
+
+.. image:: figures/integrator_layout.png
+   :width: 90%
+
+The drawn cell measures 12,785 um2. Sign-off of the drawn block (``signoff
+run signoff/integrator.toml`` in the CI run of bf0d656) gave zero DRC errors, with
+antenna and density rules not run, an LVS match of 35 devices and 9 ports,
+1,025 fF of extracted wiring capacitance, and a phase margin of the OTA on
+the extracted block of 85.2, 85.6 and 84.7 degrees at tt, slow and fast.
+The extracted core adds 6.9 fF between in and vint, which moves the typical
+transimpedance from 49.76 to 49.35 Mohm, and shifts the held output at zero
+input by about -1.3 mV (section 12). A planted layout fault, the reset
+switch's source dropped on the vref track, is caught by LVS.
+
+12 Open Items
+-------------
+
+One item stands in signoff/pending. The supply-current rows of section 4
+count the front end alone, because the routed sequencer could not yet be
+simulated on the kit's cells together with the channel through the three
+frames of the wakeup run. Three attempts are recorded in doc/failures.rst:
+with the default settings the run did not finish in 25 minutes, with Gear
+integration and resolved clock ramps it did not finish in an hour, and with
+device bypass and coarser clock ramps it finished in about 50 minutes but
+the logic lost its count, which the wakeup figure script refused. The
+routed netlist (6_final.v) runs every frame phase to the cycle in the
+sequencer bench in Icarus with the kit's cell models. Its only misses there
+are five checks of the reset levels taken 1 ps after rst_n falls, inside
+the cells' unit delay. The best figure is 32.9 nA powered down at the fast
+corner, for the routed netlist alone in a 24 us transistor run with Gear
+integration and 0.1 ns clock points (not kept as a bench), which with the
+front end's 7.81 nA gives about 41 nA against the 100 nA limit. The routed run is kept
+as ``make wakeup-routed``.
+
+The limitations below are known and do not stand in signoff/pending.
+
+- Only the integrator is drawn. The bias, readout and sample-and-hold are
+  simulated from their schematics with junction areas and estimated wire
+  loads.
+- The extracted integrator moves the held output at zero input by about
+  -1.3 mV against its schematic, because the drawn reset drivers switch
+  more slowly and change the charge split that the reset dummy was sized
+  for. The dummy was not resized.
+- The model's wake term, from the bias settling time, is negligible, and
+  the transistors' first frame after wake differs from steady state by a
+  few hundredths of a percent that the model does not reproduce.
+- The kit has no Liberty view at the sign-off corners themselves. The flow
+  is timed on ss_n40C_1v60 and ff_n40C_1v95, and OpenSTA reports the
+  bench's 5 ns input edges on clk, run and rst_n as max-slew violations,
+  which no row reads.
+- The crossing runs of doc/crossings.rst used the co-simulated sequencer,
+  and mismatch was not run at the crossing corners.
+- The 16-channel array that shares one bias is later work.
