@@ -167,7 +167,8 @@ cell is a corner that the row does not name.
      - 505
      - 401
      - extracted
-   * - Zero-input output, 3 sigma of 20 mismatch samples (% of full scale)
+   * - Zero-input output, mean less 3 sigma of 20 mismatch samples (% of
+       full scale)
      - -2 to 2
      - -0.281
      - -0.232
@@ -217,7 +218,7 @@ cell is a corner that the row does not name.
      - extracted
    * - Bias settling after supply ramp and wake (%)
      - at most 1
-     - 3.6e-14
+     - 2.2e-14
      - 1.3e-14
      - 7.6e-11
      - schematic

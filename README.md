@@ -29,7 +29,7 @@ The table below gives every row of the specification at the three sign-off corne
 | Transimpedance, every corner (Mohm) | 42 to 59 | 49.35 | 43.85 | 55.92 | channel, integrator extracted | met |
 | Integral nonlinearity (% of span) | at most 1 | 0.011 | 0.009 | 0.012 | channel, integrator extracted | met |
 | Input node movement, 0 to 10 nA (uV) | at most 1000 | 445 | 505 | 401 | channel, integrator extracted | met |
-| Zero-input output, 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.281 | -0.232 | -0.284 | channel, integrator extracted | met |
+| Zero-input output, mean less 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.281 | -0.232 | -0.284 | channel, integrator extracted | met |
 | Wake to integration start (us) | at most 5 | 4.00 | 4.00 | 4.00 | channel, integrator extracted | met |
 | First sample after wake against steady state (%) | at most 1 | 0.038 | 0.063 | 0.018 | channel, integrator extracted | met |
 | Supply current, active (uA) | at most 100 | 40.4 | | | channel, integrator extracted | met, front end only |
@@ -37,7 +37,7 @@ The table below gives every row of the specification at the three sign-off corne
 | Integrator OTA phase margin in the channel, worst phase (deg) | at least 55 | 87.2 | 88.6 | 85.7 | channel, integrator extracted | met |
 | Integrator OTA phase margin, drawn block alone (deg) | at least 55 | 85.2 | 85.6 | 84.7 | integrator extracted | met |
 | Readout OTA phase margin, worst phase (deg) | at least 55 | 81.6 | 88.4 | 74.4 | channel, integrator extracted | met |
-| Bias settling after supply ramp and wake (%) | at most 1 | 3.6e-14 | 1.3e-14 | 7.6e-11 | bias schematic | met |
+| Bias settling after supply ramp and wake (%) | at most 1 | 2.2e-14 | 1.3e-14 | 7.6e-11 | bias schematic | met |
 | Input-referred noise, estimate from .noise (pA rms) | at most 20, stretch | 13.3 | 12.3 | 14.2 | channel, integrator extracted | met |
 | Model transfer gain against the transistors (%) | at most 2 | 0.084 | 0.109 | 0.044 | model from block runs, channel | met |
 | Model transimpedance, typical (Mohm) | 48.5 to 51.5 | 49.41 | | | model from block runs | met |
