@@ -162,14 +162,15 @@ def held_frames(table, frames):
     return measure.held_outputs(table, starts[1:frames])
 
 
-def read_held(text):
-    """The held lines of a model run: frame, current, out - vref and the
-    model's expected output."""
-    rows = []
+def model_lines(text, pattern, tag):
+    """Each line of a model run that starts with tag, matched to pattern,
+    with its three values after the index. A garbled or non-finite line
+    fails."""
+    lines = []
     for line in text.splitlines():
-        match = HELD_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
-            if line.startswith("held"):
+            if line.startswith(tag):
                 raise MeasureError(f"garbled model line: {line}")
             continue
         try:
@@ -178,7 +179,14 @@ def read_held(text):
             raise MeasureError(f"garbled model line: {line}")
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"model value is not finite: {line}")
-        rows.append((int(match.group(1)), *values))
+        lines.append((int(match.group(1)), values))
+    return lines
+
+
+def read_held(text):
+    """The held lines of a model run: frame, current, out - vref and the
+    model's expected output."""
+    rows = [(index, *values) for index, values in model_lines(text, HELD_LINE, "held")]
     if [row[0] for row in rows] != list(range(1, len(rows) + 1)) or len(rows) < 2:
         raise MeasureError(f"model printed {len(rows)} frames in order 1..N, two or more needed")
     return rows
@@ -542,20 +550,7 @@ TEMPERATURE_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILI
 def read_wakes(text):
     """The wake lines of a model run: wake start (s), first and third held
     outputs after the release of power-down."""
-    rows = []
-    for line in text.splitlines():
-        match = WAKE_LINE.match(line.strip())
-        if not match:
-            if line.startswith("wake"):
-                raise MeasureError(f"garbled model line: {line}")
-            continue
-        try:
-            values = [float(match.group(k)) for k in (2, 3, 4)]
-        except ValueError:
-            raise MeasureError(f"garbled model line: {line}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"model value is not finite: {line}")
-        rows.append(values)
+    rows = [values for _, values in model_lines(text, WAKE_LINE, "wake")]
     if not rows:
         raise MeasureError("model printed no wake cycle")
     return rows

@@ -554,7 +554,8 @@ antenna and density rules not run, an LVS match of 35 devices and 9 ports,
 1,025 fF of extracted wiring capacitance, and a phase margin of the OTA on
 the extracted block of 85.2, 85.6 and 84.7 degrees at tt, slow and fast.
 The extracted core adds 6.9 fF between in and vint, which moves the typical
-transimpedance from 49.76 to 49.35 Mohm, and shifts the held output at zero
+transimpedance from 49.76 Mohm (the all-schematic sign-off run made before
+the core was drawn) to 49.35 Mohm, and shifts the held output at zero
 input by about -1.3 mV (section 12). A planted layout fault, the reset
 switch's source dropped on the vref track, is caught by LVS.
 

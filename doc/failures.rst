@@ -250,3 +250,16 @@ script.
        70 C, 1.98 V from a 24 us run with Gear at reltol 1e-4 and 0.1 ns
        clock points (not kept as a bench), stands in signoff/pending as the
        best figure.
+   * - wakeup, routed
+     - ngspice stopped on the clock source: the repeat start time of the
+       PWL did not match any of its points.
+     - The repeat time was given as 1u and the point as 1000n, which do not
+       compare equal as floating-point numbers.
+     - The point is written 1u as well.
+   * - ``benches/measure.py``
+     - The new refusal of a wakeup run whose power_down moves again refused
+       every co-simulated run.
+     - The co-simulated sequencer's outputs start low and rise under reset,
+       so power_down rose once before the release.
+     - Only a rise after the release is refused, with a test of the rise
+       under reset.

@@ -70,7 +70,7 @@ The integrator cell (OTA, Cint, reset switch and dummy, reset drivers and power-
 
 ![Drawn integrator core](doc/figures/integrator_layout.png)
 
-Compared with the schematic, the extracted core moves the typical transimpedance from 49.76 Mohm (an all-schematic sign-off run) to 49.35 Mohm, mostly through 6.9 fF of wiring between in and vint, and the held output at zero input by about -1.3 mV (0.02% to -0.26% of full scale in `signoff sim signoff/frontend.toml offset --corner tt --samples 0`, with and without `--schematic`), because the drawn reset drivers switch more slowly than the schematic's and change the charge split that the reset dummy was sized for. Both stay well inside their rows, and the shift inside the 1.5 mV reset-injection line of the zero-output budget.
+Compared with the schematic, the extracted core moves the typical transimpedance from 49.76 Mohm (the all-schematic sign-off run made before the core was drawn) to 49.35 Mohm, mostly through 6.9 fF of wiring between in and vint, and the held output at zero input by about -1.3 mV (0.02% to -0.26% of full scale in `signoff sim signoff/frontend.toml offset --corner tt --samples 0`, with and without `--schematic`), because the drawn reset drivers switch more slowly than the schematic's and change the charge split that the reset dummy was sized for. Both stay well inside their rows, and the shift inside the 1.5 mV reset-injection line of the zero-output budget.
 
 ### 1.2 Sequencer and model
 
