@@ -268,8 +268,8 @@ def wakeup(folder):
     if len(starts) < 3:
         raise MeasureError(f"{len(starts)} frames after wake, wakeup needs 3")
 
-    # The sequencer runs on transistors here, so a run whose logic lost its
-    # state is refused rather than read.
+    # The routed sequencer on the kit's cells can lose its state in ngspice,
+    # so a run whose phases went wrong is refused rather than read.
     rises = crossings(time, column(table, "v(power_down)"), level, "rise")
     if len(releases) > 1 or any(rise > release for rise in rises):
         raise MeasureError("power_down moved again after the release")
