@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout layout-plot channel edge-charge wakeup-routed linearity plots signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow layout layout-plot channel edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -33,20 +33,27 @@ build/flow/sequencer.cdl: $(FLOW_SOURCES)
 flow: build/flow/sequencer.cdl
 
 # ----------------------------------------------------------------------------
-# Drawn integrator core
+# Drawn blocks
 # ----------------------------------------------------------------------------
-build/layout/integrator.gds: layout/integrator.tcl
-	rm -rf build/layout
+# Each block script sources layout/ota.tcl and layout/draw.tcl, so the
+# shared cell and primitives rebuild every block.
+LAYOUT_BLOCKS := integrator readout
+LAYOUT_SHARED := layout/draw.tcl layout/ota.tcl
+
+build/layout/%.gds: layout/%.tcl $(LAYOUT_SHARED)
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/integrator.tcl > magic.log 2>&1 \
-	  || { tail -n 20 magic.log; exit 1; }
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 
-layout: build/layout/integrator.gds
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
-# The committed picture is remade from a built layout with this target.
+# The committed pictures are remade from the built layouts with this target.
 layout-plot: layout
-	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/integrator.gds doc/figures/integrator_layout.png 900
+	set -e; for block in $(LAYOUT_BLOCKS); do \
+	  $(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/$$block.gds doc/figures/$${block}_layout.png 900; \
+	done
 
 # ----------------------------------------------------------------------------
 # Channel at the typical corner
@@ -124,12 +131,6 @@ linearity: rtl layout
 	cat $(LINEARITY)
 
 # ----------------------------------------------------------------------------
-# Wake-up with the routed sequencer on transistors, outside CI
-# ----------------------------------------------------------------------------
-wakeup-routed: rtl flow layout
-	signoff sim routed/routed.toml wakeup_routed --corner fast --samples 0 -j 1 --out build/wakeup_routed
-
-# ----------------------------------------------------------------------------
 # Datasheet plots, outside CI
 # ----------------------------------------------------------------------------
 # Made from the waveforms of the last sign-off run and the model record of
@@ -144,25 +145,46 @@ plots:
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-# signoff run exits 0 on PASS and OPEN; each verdict line is kept for CI.
-signoff: rtl flow layout
+# The configurations run side by side. The channel's active run with the
+# routed sequencer is its longest, and its rows come late in the locked order,
+# so the channel gets every core. The drawn blocks start while the flow runs,
+# because only the channel reads it. signoff run exits 0 on PASS and OPEN,
+# and every verdict line is checked once all have finished.
+SIGNOFF_NAMES := $(notdir $(SIGNOFF_CONFIGS:.toml=))
+SIGNOFF_JOBS  := frontend=8
+signoff_jobs   = $(or $(patsubst $(1)=%,%,$(filter $(1)=%,$(SIGNOFF_JOBS))),2)
+
+signoff: rtl layout
 	mkdir -p build
-	set -e; for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff-$$name.log; \
-	done
-	@echo "Pending rows (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
+	@$(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_NAMES)) \
+	  $(SIGNOFF_NAMES:%=build/signoff-%.log); status=$$?; \
+	for name in $(SIGNOFF_NAMES); do \
+	  echo "==== signoff run signoff/$$name.toml ($$(cat build/signoff-$$name.time 2>/dev/null || echo 'not run'))"; \
+	  cat build/signoff-$$name.log 2>/dev/null; \
+	done; \
+	echo "Pending rows (signoff/pending):"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
+	[ $$status -eq 0 ] || exit $$status; \
+	for name in $(SIGNOFF_NAMES); do \
 	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
 	    || { echo "signoff $$name: no PASS or OPEN verdict"; exit 1; }; \
 	done
 
+build/signoff-frontend.log: build/flow/sequencer.cdl
+
+build/signoff-%.log: FORCE
+	@echo "signoff run signoff/$*.toml started"
+	@start=$$(date +%s); \
+	signoff run -j $(call signoff_jobs,$*) signoff/$*.toml > $@ 2>&1; status=$$?; \
+	echo "$$(( $$(date +%s) - start )) s" > build/signoff-$*.time; \
+	exit $$status
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff unit
+# The project's own tests run beside the sign-off.
+test:
+	$(MAKE) --no-print-directory --output-sync=target -j2 signoff unit
 
 clean:
 	rm -rf build

@@ -268,8 +268,7 @@ def wakeup(folder):
     if len(starts) < 3:
         raise MeasureError(f"{len(starts)} frames after wake, wakeup needs 3")
 
-    # The routed sequencer on the kit's cells can lose its state in ngspice,
-    # so a run whose phases went wrong is refused rather than read.
+    # A sequencer whose phases went wrong is refused rather than read.
     rises = crossings(time, column(table, "v(power_down)"), level, "rise")
     if len(releases) > 1 or any(rise > release for rise in rises):
         raise MeasureError("power_down moved again after the release")
@@ -280,17 +279,96 @@ def wakeup(folder):
     if held[2] == 0:
         raise MeasureError("steady-state sample is zero")
 
-    supply = -column(table, "i(vdd)")
-    active = mean_over(time, supply, starts[2], starts[2] + FRAME_CYCLES * CYCLE)
-    if release < 10 * CYCLE:
-        raise MeasureError("less than 10 us powered down before wake")
-    idle = mean_over(time, supply, release - 10 * CYCLE, release - 0.05 * CYCLE)
-
     return {
         "wake_start_us": (starts[0] - release) / 1e-6,
         "wake_error_pct": 100.0 * abs(held[0] - held[2]) / abs(held[2]),
-        "idd_active_ua": active * 1e6,
-        "idd_pd_na": idle * 1e9,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Supply current with the routed sequencer
+# ----------------------------------------------------------------------------
+POWER_DOWN_WINDOW = 10 * CYCLE
+POWER_DOWN_RUN = 30 * CYCLE
+
+# Phase edges of a frame in cycles from the fall of reset_integrator, as
+# the sequencer makes them
+FRAME_EDGES = (
+    ("v(zero)", "fall", 50),
+    ("v(reset_integrator)", "rise", 51),
+    ("v(sample)", "rise", 51),
+    ("v(sample)", "fall", 60),
+    ("v(zero)", "rise", 62),
+    ("v(sample_valid)", "rise", 62),
+    ("v(sample_valid)", "fall", 64),
+)
+
+
+def supply_current(table):
+    return -column(table, "i(vdd)")
+
+
+def power_down(folder):
+    """Mean supply current over the last 10 us of a run in which run never
+    rises, because from run's rising edge the clock reaches the
+    synchronizers and the clock gate while power_down is still high."""
+    table = read_table(os.path.join(folder, "power_down.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    if time[-1] < POWER_DOWN_RUN:
+        raise MeasureError(f"run ends at {time[-1] / 1e-6:.3g} us, before {POWER_DOWN_RUN / 1e-6:.3g} us")
+    start = time[-1] - POWER_DOWN_WINDOW
+    run_edges = crossings(time, column(table, "v(run)"), level, "rise")
+    if run_edges or float(np.max(column(table, "v(run)"))) > level:
+        raise MeasureError("run rose during the power-down run")
+    power_down_line = column(table, "v(power_down)")
+    if crossings(time, power_down_line, level, "fall") or float(np.min(power_down_line[time >= start])) < level:
+        raise MeasureError("power_down fell during the power-down run")
+    return {"idd_pd_na": mean_over(time, supply_current(table), start, time[-1]) * 1e9}
+
+
+def active(folder):
+    """Mean supply current over a whole frame, from one fall of
+    reset_integrator to the next, and the wake delay of the routed logic.
+    A run whose logic lost its count is refused."""
+    table = read_table(os.path.join(folder, "active.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    power_down_line = column(table, "v(power_down)")
+    releases = crossings(time, power_down_line, level, "fall")
+    if len(releases) != 1:
+        raise MeasureError(f"power_down released {len(releases)} times, not once")
+    release = releases[0]
+    if any(rise > release for rise in crossings(time, power_down_line, level, "rise")):
+        raise MeasureError("power_down moved again after the release")
+    runs = crossings(time, column(table, "v(run)"), level, "rise")
+    if len(runs) != 1 or runs[0] > release:
+        raise MeasureError("run must rise once, before the release")
+
+    starts = frame_starts(table)
+    if len(starts) < 2:
+        raise MeasureError(f"{len(starts)} frame starts, active needs 2")
+    if starts[0] < release:
+        raise MeasureError("a frame started before the release of power_down")
+    for first, second in zip(starts, starts[1:]):
+        if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:
+            raise MeasureError(f"frames {(second - first) / 1e-6:.3f} us apart, not {FRAME_CYCLES}")
+
+    # every phase edge of the whole frame on its cycle
+    frame = starts[0]
+    for name, edge, cycle in FRAME_EDGES:
+        expected = frame + cycle * CYCLE
+        found = [t for t in crossings(time, column(table, name), level, edge)
+                 if frame < t < starts[1] + 0.5 * CYCLE]
+        if len(found) != 1 or abs(found[0] - expected) > FRAME_TOLERANCE:
+            seen = ", ".join(f"{(t - frame) / 1e-6:.3f}" for t in found) or "none"
+            raise MeasureError(f"{name} {edge} at {seen} us into the frame, not {cycle}")
+
+    return {
+        "idd_active_ua": mean_over(time, supply_current(table), starts[0], starts[1]) * 1e6,
+        "wake_start_routed_us": (starts[0] - release) / 1e-6,
+        "wake_from_run_us": (starts[0] - runs[0]) / 1e-6,
+        "frame_cycles": (starts[1] - starts[0]) / CYCLE,
     }
 
 
@@ -324,17 +402,21 @@ def startup(folder):
 LOOP_PHASES = {
     "phase_margin_deg": ("integrator_reset", "integrator_integrate"),
 }
+READOUT_LOOP_PHASES = {
+    "phase_margin_deg": ("readout_track", "readout_transfer"),
+}
 STABILITY_PHASES = {
     "pm_integrator_deg": ("integrator_reset", "integrator_integrate"),
     "pm_readout_deg": ("readout_zero", "readout_transfer", "readout_unloaded"),
 }
-# file tag of each phase copy in benches/phases.spice
+# file tag of each phase copy in benches/phases.spice and the loop benches
 PHASE_TAGS = {
     "integrator_reset": "ir",
     "integrator_integrate": "ii",
     "readout_zero": "rz",
     "readout_transfer": "rt",
     "readout_unloaded": "ru",
+    "readout_track": "rk",
 }
 
 
@@ -376,6 +458,11 @@ def stability(folder):
 def loop(folder):
     """The integrator OTA alone, in its reset and integrate loops."""
     return worst_margins(folder, LOOP_PHASES)
+
+
+def readout_loop(folder):
+    """The readout OTA alone, in its track and transfer loops."""
+    return worst_margins(folder, READOUT_LOOP_PHASES)
 
 
 NOISE_PHASES = ("reset_release", "integration_end", "hold")
@@ -447,9 +534,12 @@ BENCHES = {
     "transfer": transfer,
     "offset": offset,
     "wakeup": wakeup,
+    "power_down": power_down,
+    "active": active,
     "startup": startup,
     "stability": stability,
     "loop": loop,
+    "readout_loop": readout_loop,
     "noise": noise,
     "edge_charge": edge_charge,
 }

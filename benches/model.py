@@ -336,6 +336,15 @@ Xota vdd vss inp out out ibias power_down ota
 """
 
 
+def load_cells(cells):
+    """The OTA that loads the bias in the block runs. Once both OTA blocks
+    are drawn their extraction is flat and holds no ota subcircuit, so the
+    load comes from the OTA's schematic."""
+    if "ota" in cells:
+        return ""
+    return inline(os.path.join(ROOT, "circuits", "ota.spice"))
+
+
 # The fixture's co-simulated sequencer is compiled into the run folder, so
 # the bench does not rest on a build made before it.
 SEQUENCER_IMAGE = "$ROOT/build/rtl/sequencer.vvp"
@@ -415,7 +424,7 @@ def simulate(folder, name, body, stop, vectors, header, netlist):
                      f".include {header}\n.include {netlist}\n{FOLLOWER}{body}\n"
                      f".save {' '.join(vectors)}\n"
                      ".control\nset wr_singlescale\nset wr_vecnames\n"
-                     f"tran 10n {stop:.9g}\n"
+                     f"tran 10n {stop:.9g} 0 50n\n"
                      f"wrdata {data} {' '.join(vectors)}\n"
                      ".endc\n.end\n")
     log = os.path.join(folder, f"{name}.log")
@@ -492,16 +501,17 @@ def bench():
     supply = float(environment("SIGNOFF_VDD"))
     dark = dark_current(float(environment("SIGNOFF_TEMP")))
     cells = netlist_cells(netlist)
-    for cell in ("bias", "integrator", "readout", "sample_hold", "ota"):
+    for cell in ("bias", "integrator", "readout", "sample_hold"):
         if cell not in cells:
             raise MeasureError(f"{netlist} holds no subcircuit {cell}")
+    loads = load_cells(cells)
     compile_sequencer(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICE_INIT)
 
     def run(name, deck):
         body, stop, vectors = deck
-        return simulate(folder, name, body, stop, vectors, header, netlist)
+        return simulate(folder, name, loads + body, stop, vectors, header, netlist)
 
     # Block sweeps
     table = run("integrator", integrator_deck(cells))

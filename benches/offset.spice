@@ -16,7 +16,8 @@ Vlight light 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 73u
+* The print step alone would cap the time step at 10 ns and double the run
+tran 10n 73u 0 50n
 wrdata offset.dat v(out) v(vref) v(in) v(power_down) v(reset_integrator)
 .endc
 .end

@@ -20,7 +20,8 @@ Vlight light 0 PWL(0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 457u
+* The print step alone would cap the time step at 10 ns and double the run
+tran 10n 457u 0 50n
 wrdata transfer.dat v(out) v(vref) v(in) v(ro_out) v(power_down) v(reset_integrator)
 .endc
 .end

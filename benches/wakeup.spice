@@ -16,7 +16,8 @@ Vlight light 0 10
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 247u
+* The print step alone would cap the time step at 10 ns and double the run
+tran 10n 247u 0 50n
 wrdata wakeup.dat v(out) v(vref) v(power_down) v(reset_integrator) i(Vdd)
 .endc
 .end

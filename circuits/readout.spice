@@ -16,10 +16,16 @@ Xota      vdd vss p x_sense ro_out ibias power_down ota
 * ----------------------------------------------------------------------------
 * 22.2 um square is 1.00 pF at tt
 * top plates on the floating nodes x and p, bottom plates on driven nodes
-XCsa      x      a      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2a      x      c      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCsb      p      b      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2b      p      vref   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* each ratio capacitor is two units of half width, placed in common
+* centroid with its partner (Csa with C2a, Csb with C2b)
+XCsa1     x      a      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XCsa2     x      a      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XC2a1     x      c      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XC2a2     x      c      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XCsb1     p      b      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XCsb2     p      b      sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XC2b1     p      vref   sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
+XC2b2     p      vref   sky130_fd_pr__cap_mim_m3_1 w=11.1 l=22.2
 
 * ----------------------------------------------------------------------------
 * Track switches (zero high)
@@ -120,13 +126,5 @@ XG3pa     g3     z        vdd    vdd sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 n
 XG3pb     phi_t  d2       g3     vdd sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XG3in     phi_t_b phi_t   vss    vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG3ip     phi_t_b phi_t   vdd    vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire load estimate
-Cwire_x      x      vss 15f
-Cwire_p      p      vss 15f
-Cwire_ro_out ro_out vss 20f
 
 .ends readout

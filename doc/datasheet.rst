@@ -484,9 +484,10 @@ The sequencer is placed and routed from source by the kit's stock OpenROAD
 flow (flow/run.sh, platform sky130hd) in the build, before sign-off. The
 flow builds no clock tree on clk, and ``flow/check_clock.py`` fails the
 build unless clk reaches exactly one pin, the or2's input, and the or2
-drives the dlclkp. The routed netlist is written by OpenROAD's write_cdl for
-simulation on the kit's cells (``make wakeup-routed``, section 12). The
-results are given in the table below. The slack figures come from OpenSTA on the routed design,
+drives the dlclkp. The routed netlist is written by OpenROAD's write_cdl and
+simulated on the kit's cells, on the channel's supply, in the power_down
+and active benches of section 4. The results of the flow are given in the
+table below. The slack figures come from OpenSTA on the routed design,
 one corner loaded at a time, with a 5% derate, on the kit's
 ss_n40C_1v60 and ff_n40C_1v95 Liberty (the views with the least slack near
 the sign-off corners).
@@ -532,62 +533,141 @@ unknown, clocks through every edge to and from x and z, releases with known
 inputs, and counts unknown output bits. A planted fault that ends
 integration at cycle 49 is caught by the bench.
 
-11 Drawn Integrator Core
-------------------------
+On transistors the routed netlist runs one whole frame in the active bench
+(Gear integration at reltol 1e-4, no device bypass, time steps of 10 ns at
+most, the clock's 5 ns edges written in 1 ns segments). The bench refuses a
+run whose frames do not start 64 cycles apart or whose seven phase edges of
+the frame are off their cycles, so the active figure also shows that the
+routed logic keeps its count on transistors. With longer time steps the
+count was lost, because registers of the kit's cells flipped with no clock
+edge (doc/failures.rst). The wake delay of the routed logic in that run is
+given in section 5.1.
 
-The integrator cell (OTA, Cint, reset switch and its dummy, reset drivers and
-power-down clamp) is drawn by layout/integrator.tcl from the kit's device
-generators. The input pair is four units a side in a common-centroid
-ABBA/BAAB array with dummies at the row ends, in its own n-well tied to the
-tail. The folding sinks and the PMOS mirror and cascodes are interdigitated.
-An n-tap ring surrounds the PMOS devices and a p-tap ring the NMOS devices.
-Cint is one cap_mim_m3_1 square above the reset switch and its dummy, with
-its top plate on in. Every port is labelled on metal, and in_sense is a pin
-of its own that channel.spice joins to in.
+11 Drawn Blocks
+---------------
+
+The integrator and the readout are drawn, each by one Magic Tcl script from
+the kit's device generators, and both place one OTA cell drawn once by
+layout/ota.tcl. Shared drawing primitives and the column constants are in
+layout/draw.tcl. Both blocks are 120 um wide and carry vss, vdd, vref,
+power_down and their phase line as metal3 lines across the whole width, in
+fixed slots along the bottom edge (vss at 1.2 um, vdd 3.4, vref 5.1,
+power_down 6.3, reset_integrator 7.5, zero 8.7 and sample 9.9 um), so the
+blocks stack into one column and columns abut side by side. The per-column
+nets (in, in_sense, vint, vsum, ibias, x, x_sense, ro_out) leave through
+the top and bottom edges only.
+
+The OTA cell (71.1 by 49.0 um) holds the input pair as four 12.5 um units a
+side in a common-centroid ABBA/BAAB array with dummies at the row ends, in
+its own n-well tied to the tail, the folding sinks interdigitated
+ABBAABBA, and the PMOS mirror and cascodes interdigitated ABBA, each
+cascode half above its mirror half. An n-tap ring surrounds the PMOS
+devices and a p-tap ring the NMOS devices. The high-impedance nodes are
+wired locally, and strips on them carry metal1 only where their via lands.
+
+The integrator (120 by 60 um) places the OTA cell at the left, Cint as one
+MIM square at its right with its top plate contacted along one thin strip,
+and the reset switch, its dummy and the power-down clamp in a ring of their
+own beside the plate, so that in stays short. The readout (120 by 116 um)
+places the OTA cell at the top left, the four ratio capacitors below it as
+two rows of half-width units (Csa C2a C2a Csa under Csb C2b C2b Csb) with
+both top-plate straps in a shielded channel between the rows, and the
+switches, the two poly resistors (as 20 and 10 series segments), Ccomp and
+the phase logic in a column at the right.
 
 .. image:: figures/integrator_layout.png
    :width: 90%
 
-The drawn cell measures 12,785 um2. Sign-off of the drawn block (``signoff
-run signoff/integrator.toml`` in the CI run of bf0d656) gave zero DRC errors, with
-antenna and density rules not run, an LVS match of 35 devices and 9 ports,
-1,025 fF of extracted wiring capacitance, and a phase margin of the OTA on
-the extracted block of 85.2, 85.6 and 84.7 degrees at tt, slow and fast.
-The extracted core adds 6.9 fF between in and vint, which moves the typical
-transimpedance from 49.76 Mohm (the all-schematic sign-off run made before
-the core was drawn) to 49.35 Mohm, and shifts the held output at zero
-input by about -1.3 mV (section 12). A planted layout fault, the reset
-switch's source dropped on the vref track, is caught by LVS.
+.. image:: figures/readout_layout.png
+   :width: 90%
+
+The table below gives the sign-off of each drawn block alone from RUNREF.
+Antenna and density rules were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - integrator
+     - readout
+     - Limit
+   * - DRC errors
+     - 0
+     - 0
+     - 0
+   * - LVS
+     - match, 35 devices
+     - match, 95 devices
+     - match
+   * - Area (um2)
+     - 7,200
+     - 13,920
+     -
+   * - Extracted wiring capacitance (fF)
+     - 475
+     - 929
+     -
+   * - OTA phase margin, tt, slow and fast (deg)
+     - 86.2, 86.4, 85.7
+     - 80.0, 86.1, 75.1
+     - at least 55
+   * - Planted layout fault
+     - caught by LVS
+     - caught by LVS
+     - caught
+
+The extracted wiring on the sensitive nets is given below against the
+layout budget of the design (capacitance extraction only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Net or pair
+     - Extracted (fF)
+     - Budget (fF)
+   * - in to vint (integrator)
+     - 4.72
+     - under 10
+   * - a to x, c to x (readout)
+     - 3.79, 3.90
+     - under 5 each
+   * - b to p, vref to p (readout)
+     - 4.01, 3.98
+     - under 5, within 1 of the x side
+   * - phi_z1 onto x and onto p
+     - 0.063 and 0.063
+     - under 1, within 0.1
+   * - Any other phase line onto x or p
+     - none extracted
+     - under 1
+   * - vint to the OTA's mirror node, to pdb (integrator)
+     - 0.23, none
+     -
+   * - vint to vsum (readout)
+     - 0.14
+     -
 
 12 Open Items
 -------------
 
-One item stands in signoff/pending. The supply-current rows of section 4
-count the front end alone, because the routed sequencer could not yet be
-simulated on the kit's cells together with the channel through the three
-frames of the wakeup run. Three attempts are recorded in doc/failures.rst:
-with the default settings the run did not finish in 25 minutes, with Gear
-integration and resolved clock ramps it did not finish in an hour, and with
-device bypass and coarser clock ramps it finished in about 50 minutes but
-the logic lost its count, which the wakeup figure script refused. The
-routed netlist (6_final.v) runs every frame phase to the cycle in the
-sequencer bench in Icarus with the kit's cell models. Its only misses there
-are five checks of the reset levels taken 1 ps after rst_n falls, inside
-the cells' unit delay. The best figure is 32.9 nA powered down at the fast
-corner, for the routed netlist alone in a 24 us transistor run with Gear
-integration and 0.1 ns clock points (not kept as a bench), which with the
-front end's 7.81 nA gives about 41 nA against the 100 nA limit. The routed run is kept
-as ``make wakeup-routed``.
+Two parts of the specification are not built yet and stand in
+signoff/pending: the drawn sample-and-hold and the drawn bias, each with
+its layout script, its configuration and the bench of its locked row. Until
+they are drawn, every channel row is judged with those two blocks from
+their schematics, with junction areas and estimated wire loads, and signoff
+prints the channel rows as met on the schematic.
 
 The limitations below are known and do not stand in signoff/pending.
 
-- Only the integrator is drawn. The bias, readout and sample-and-hold are
-  simulated from their schematics with junction areas and estimated wire
-  loads.
-- The extracted integrator moves the held output at zero input by about
-  -1.3 mV against its schematic, because the drawn reset drivers switch
-  more slowly and change the charge split that the reset dummy was sized
-  for. The dummy was not resized.
+- Frame-to-frame lag (review finding L-7) is not yet measured or retimed.
+  No row of the specification bounds it.
+- The wiring between blocks is still estimated in channel.spice, because
+  no top cell of the column is drawn.
+- The readout's poly resistors are drawn as the generator's 25 um
+  segments, and the kit adds about 590 ohm of contact to each, so Ra2 and
+  Rc simulate about 2% above 500 and 250 kohm.
 - The model's wake term, from the bias settling time, is negligible, and
   the transistors' first frame after wake differs from steady state by a
   few hundredths of a percent that the model does not reproduce.
@@ -595,6 +675,7 @@ The limitations below are known and do not stand in signoff/pending.
   is timed on ss_n40C_1v60 and ff_n40C_1v95, and OpenSTA reports the
   bench's 5 ns input edges on clk, run and rst_n as max-slew violations,
   which no row reads.
-- The crossing runs of doc/crossings.rst used the co-simulated sequencer,
-  and mismatch was not run at the crossing corners.
+- The crossing runs of doc/crossings.rst were made before the readout was
+  drawn, with the co-simulated sequencer, and mismatch was not run at the
+  crossing corners.
 - The 16-channel array that shares one bias is later work.

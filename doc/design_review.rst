@@ -154,14 +154,12 @@ and where the design stands on it.
        controller is off, the reset is released and run is low at the pin
        and in both synchronizer stages. The synchronizers run on its
        output and the frame registers behind the kit's dlclkp. The flow
-       keeps the or2 as the only load on clk and builds no clock tree. The
-       routed netlist alone drew 32.9 nA powered down at ff, 70 C, 1.98 V.
+       keeps the or2 as the only load on clk and builds no clock tree.
      - ``tests/test_sequencer.py`` (no internal clock edge for 20 cycles
        after each drain and after a release with run low, a run pulse
        shorter than a period, three broken holds rejected);
-       ``flow/check_clock.py`` in ``make flow``. The routed sequencer is
-       not yet in ``idd_pd_na`` (``signoff/pending`` row
-       ``sequencer_power_down_current``, with its best figure).
+       ``flow/check_clock.py`` in ``make flow``; ``power_down``
+       (``idd_pd_na`` with the routed sequencer on the kit's cells).
    * - R3-2
      - Every stage of the model was affine with scalar parameters, so its
        endpoint nonlinearity was zero by construction, and a channel
@@ -205,10 +203,10 @@ and where the design stands on it.
        kit's cells make every time point about ten times dearer and need
        Gear integration and resolved clock ramps to keep their state, and
        the fastest settings still lost the count over three frames
-       (``doc/failures.rst``). The routed run is kept out of sign-off as
-       ``make wakeup-routed``, and the sign-off wakeup bench co-simulates
-       the sequencer.
-     - ``signoff/pending`` row ``sequencer_power_down_current``.
+       (``doc/failures.rst``). The wakeup bench co-simulates the
+       sequencer, and the routed netlist runs in the two short benches of
+       R4-2 instead.
+     - ``power_down`` and ``active`` (R4-2).
    * - R3-6
      - The 0 nA transfer point was the first frame after wake, up to 1% off
        steady state, which tilts the endpoint line.
@@ -294,3 +292,112 @@ reading are in the table of section 3.
      - ``make edge-charge`` (``edge/edge_charge.spice``, wake and one
        frame at 10 nA, fast corner, schematic); ``tests/test_measure.py``
        (``test_edge_charge_*``).
+
+5 Review of the Second and Third Landings
+-----------------------------------------
+
+The drawn integrator, the model, the routed sequencer and the datasheet were
+read as a designer would, from the layout script and its extraction, the
+sequencer source and flow settings, the routed-run records and the transfer
+and wakeup waveforms. The cases found and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-4
+     - The routed sequencer had never kept its count through a whole frame
+       on transistors, and a hold fault and a simulator fault looked alike
+       in the records.
+     - serious
+     - Without bypass the count was still lost. The failing edge was
+       compared with the timing path first: the counter's registers fell
+       0.74 ns into a clock ramp, 998 ns after their last clock edge and
+       before the gated clock rose, so neither a setup nor a hold path was
+       involved. The fault was the bench, whose 100 ns steps let the
+       capacitance-free stack nodes of the kit's cells drift until one
+       Newton step flipped a latch. Both routed benches now take 10 ns
+       steps at most (``doc/failures.rst``). No RTL or flow change.
+     - ``active`` at tt refuses a run whose frames are not 64 cycles apart
+       or whose seven phase edges of the frame are off their cycles, and
+       prints ``frame_cycles``; ``tests/test_measure.py``
+       (``test_active_*``, a lost count on each phase line).
+   * - L-5
+     - The documents called the channel figures extracted while signoff
+       printed them as met on the schematic.
+     - minor
+     - The README and datasheet give each figure with signoff's own status
+       word, met or met on the schematic, and name the netlist it came
+       from. The channel rows stay on the schematic while the bias and the
+       sample-and-hold are schematics.
+     - README section 1 and the datasheet's tables.
+   * - L-6
+     - The drawn integrator ran a track for every net along each row, so
+       vint coupled 11.8 fF to the OTA's mirror node and 12.5 fF to pdb.
+     - minor
+     - The OTA is drawn once as a cell with its high-impedance nodes
+       routed locally, and the integrator and readout place it. In the
+       integrator vint now couples 0.23 fF to mirror and nothing to pdb,
+       and in to vint is 4.72 fF.
+     - ``integrator`` and ``readout`` configurations (extraction); the
+       README gives the wiring on in, vint, x, p and the OTA's nodes.
+   * - L-7
+     - Frame-to-frame lag: a 0 nA frame after a 10 nA frame read 0.29 mV
+       lower than after a 0 nA frame at the slow corner, because the
+       readout returns to track two cycles before the integrator's reset
+       opens.
+     - minor
+     - Open. Neither the retiming nor the lag bench is built yet, and no
+       row of the specification bounds the lag.
+     - None yet.
+
+6 Fourth Review of the Plan (R4)
+--------------------------------
+
+Sections 4, 5, 6.1 and 6.3 of the plan, as changed for the drawn channel and
+the routed sequencer's supply runs, were read against the specification by
+one reviewer with no part in them. The cases and their coverage are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The power-down window ran past run's rising edge, from which the
+       synchronizers and the clock gate are clocked again, so a true
+       41 nA could read 85 to 135 nA.
+     - serious
+     - The power-down current has its own run in which run never rises,
+       and ``power_down()`` refuses a run in which run rises at all or
+       power_down falls.
+     - ``power_down`` at fast; ``tests/test_measure.py``
+       (``test_power_down_refuses_a_run_in_which_run_rises``, a synthetic
+       current step after run's edge, and three more refusals).
+   * - R4-2
+     - One 121 us routed run costs 20 minutes a corner and would take CI
+       past 30 minutes.
+     - serious
+     - Two short runs, ``power_down`` (30 us, fast) and ``active`` (75 us,
+       tt), each with its ``minutes`` set from a timed run under load. The
+       configurations run side by side in ``make test``.
+     - CI wall time in the README.
+   * - R4-3
+     - Once a block is drawn, a fault that patches only its schematic
+       leaves the extracted netlist unchanged or breaks LVS.
+     - serious
+     - A circuit fault in a drawn block patches its schematic and its
+       layout script alike, and its [[fault]] entry rebuilds the layout.
+       Both ``readout_csa_short`` entries take that form.
+     - ``readout_csa_short`` and ``readout_csa_short_model`` in
+       ``signoff/frontend.toml``.

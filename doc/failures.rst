@@ -135,7 +135,124 @@ script.
        plate. The move cut the cell from 15,400 to 12,800 um2, and in to
        vint is now 6.9 fF.
 
-3 Benches
+3 OTA Cell and Column Blocks
+----------------------------
+
+These failures were met while the OTA was drawn once as a cell
+(``layout/ota.tcl``) and the integrator was redrawn on it in the column
+format. Each was found by signoff's DRC, LVS or extraction of the built GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Check
+     - Failure
+     - Cause
+     - Fix
+   * - LVS
+     - 15 pfet_01v8_lvt in the OTA layout against 11 in the schematic.
+     - The two halves of top1 (and of top2) were not joined, so the split
+       mirror made two series stacks that do not merge.
+     - Metal3 links join the halves between the mirror and cascode rows.
+   * - DRC, LVS
+     - Metal1 area (met1.6) in 108 places and open drains in the OTA.
+     - The generator's ``viadrn`` sets the metal1 of the left strip and
+       ``viasrc`` the right, the opposite of what the script assumed.
+     - The strip mapping was swapped after checking it on generated
+       devices.
+   * - DRC
+     - poly.2 in 20 places once the sinks moved over XMNB.
+     - XMNB's upper gate poly was 0.12 um from the sinks' lower pads.
+     - The sinks were raised by 0.4 um.
+   * - DRC, LVS
+     - met3.2, then met3.6 and an open source on an NMOS cascode.
+     - Fold stub heights were fixed numbers left behind when the fold lines
+       moved, and the fold2 line then ended short of a cascode's via.
+     - The stubs use the fold-line positions, and each fold line runs to
+       its furthest stub.
+   * - extraction
+     - fold1 and fold2 at 32 and 30 fF in the first OTA cell.
+     - The fold lines ran 0.4 um apart along 63 um, the vbn gate bar ran
+       beside them, and the drain strips carried metal1 over their whole
+       length.
+     - The lines are 1.6 um apart, the sink gates are joined above the
+       sinks, and high-impedance strips keep metal1 only where their via
+       lands (19.8 and 18.7 fF).
+   * - build
+     - The integrator script stopped with ``can't set "gate(a)": variable
+       isn't array``, and the previous GDS stayed in place.
+     - Every name in a block script is global, and a loop had already set
+       ``gate`` as a scalar. Magic exits 0 after a Tcl error.
+     - The arrays were renamed, and ``make layout`` deletes the GDS before
+       each build and checks that a new one was written.
+   * - DRC
+     - Metal3 minimum area (met3.6) at the via stack of in.
+     - A via3 on a via2 leaves 0.16 um2 of metal3.
+     - The metal3 there is grown to 0.4 x 0.7 um.
+   * - LVS
+     - The planted reset-switch fault was caught for the wrong reason, a
+       floating metal1 island.
+     - The generator takes the via anchor from the first character of
+       ``viadrn``, and ``expr`` turned ``+1`` into ``1``, so one bottom via
+       was centred on its strip.
+     - The anchors are passed as strings. The fault now gives a clean slip
+       that LVS reports as in missing one source.
+
+The readout was then drawn on the same cell (``layout/readout.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Check
+     - Failure
+     - Cause
+     - Fix
+   * - LVS
+     - x and p shorted to vss.
+     - The grounded lines beside the top-plate strips took the wrong sign
+       at their channel end and crossed the straps.
+     - The sign was corrected.
+   * - DRC, LVS
+     - met1.2 in 105 places and a floating n-well under the phase logic.
+     - The tie stubs started at the tap ring's outline, but the tap bar's
+       metal1 lies 0.05 um inside it, which left slivers and an open to
+       vdd.
+     - The stubs start at the bar's centre line at its own width.
+   * - DRC
+     - Metal3 minimum area (met3.6) at stacked vias.
+     - A via2 under a via3 had only its 0.4 x 0.4 um metal3 pad.
+     - The pad is stretched to 0.4 x 0.6 um.
+   * - LVS
+     - Each poly resistor extracted as one 25 um segment.
+     - The segment count was passed to the generator as 20.0, a float,
+       and it then drew one segment.
+     - The count is an integer. Ra2 and Rc are 20 and 10 segments, which
+       LVS merges to l = 500 and 250 um. The kit adds about 590 ohm of
+       contact to each segment, so both simulate about 2% high.
+   * - extraction
+     - 5.8 fF from a to x in a trial array, over the 5 fF budget.
+     - Magic counts the fringe of each metal4 top-plate strip onto its own
+       bottom plate.
+     - A grounded metal4 line runs 0.3 um beside each strip, and the
+       straps are 1.6 um off the rows. a to x is now 3.8 fF, at the cost
+       of about 10 fF more from x to vss.
+   * - loop bench
+     - The transfer-phase margin of the drawn readout read 446 degrees.
+     - The straps of x and p ran side by side and coupled 11 fF, which
+       closed a second loop through the OTA's non-inverting input that
+       the break at x_sense does not open, and the phase unwrapped past
+       360 degrees.
+     - A grounded line between them cut x to p to 0.17 fF. The margin
+       reads 86.5 degrees at tt.
+   * - extraction
+     - 2.9 fF from vint to vsum, which adds across Cint once the channel
+       joins them.
+     - The two lines ran side by side down the readout's bus.
+     - A grounded line between them cut it to 0.14 fF.
+
+4 Benches
 ---------
 
 .. list-table::
@@ -242,20 +359,35 @@ script.
      - The logic lost its count in ngspice over the frames. The 12 us runs
        that cleared bypass and the 1 ns segments covered the wake count
        only.
-     - Not fixed. The three attempts above are the record. The wakeup
-       bench in sign-off runs the channel with the co-simulated sequencer
-       again, so its supply currents are the front end's alone, and the
-       routed run is kept as ``make wakeup-routed`` (routed/routed.toml).
-       The power-down current of the routed netlist alone, 32.9 nA at ff,
-       70 C, 1.98 V from a 24 us run with Gear at reltol 1e-4 and 0.1 ns
-       clock points (not kept as a bench), stands in signoff/pending as the
-       best figure.
+     - The three attempts above are the record. The wakeup bench went
+       back to the co-simulated sequencer, and the routed netlist later
+       moved into two short benches of its own, ``power_down`` and
+       ``active``, which replaced the routed wakeup run. The 32.9 nA once
+       recorded for the routed netlist alone most likely came from a
+       window that ran past the rise of run.
    * - wakeup, routed
      - ngspice stopped on the clock source: the repeat start time of the
        PWL did not match any of its points.
      - The repeat time was given as 1u and the point as 1000n, which do not
        compare equal as floating-point numbers.
      - The point is written 1u as well.
+   * - active, routed
+     - In the first active run at tt (Gear at reltol 1e-4, no bypass,
+       largest step 100 ns, 22 minutes) the phases after cycle 51 came two
+       cycles late. sample fell at cycle 62, zero rose at 64, and the next
+       frame did not start.
+     - The routed sequencer alone, with the same settings, showed count[0]
+       and count[1] falling 0.74 ns into a clock ramp at 15 and 62 us,
+       2.5 ns before the gated clock rose and 998 ns after the last edge
+       at those registers, so no timing path was involved. In that one
+       step the register's master, slave and input nodes all moved, while
+       stack nodes inside the kit's cells, which have no junction areas
+       and almost no capacitance, sat at -0.15 V and 2.28 V after steps of
+       up to 100 ns.
+     - The largest step is 10 ns in both routed benches. The sequencer
+       alone then kept every phase edge on its cycle through a whole
+       frame, and the active run at tt checks all seven phase edges of
+       its frame. KLU takes back about a fifth of the time.
    * - ``benches/measure.py``
      - The new refusal of a wakeup run whose power_down moves again refused
        every co-simulated run.

@@ -28,7 +28,7 @@ Vlight light 0 10
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 74u
+tran 10n 74u 0 50n
 let ro_out = v(ro_out)
 let out = v(out) - v(vref)
 let phi_z1 = v(xchannel.xcore.xreadout.phi_z1)

@@ -211,8 +211,7 @@ def test_wakeup_known_answers(tmp_path, first):
     result = measure.wakeup(str(tmp_path))
     assert result["wake_start_us"] == pytest.approx(4.0, abs=0.01)
     assert result["wake_error_pct"] == pytest.approx(1.0, rel=1e-3)
-    assert result["idd_active_ua"] == pytest.approx(45.0, rel=1e-3)
-    assert result["idd_pd_na"] == pytest.approx(40.0, rel=1e-3)
+    assert "idd_active_ua" not in result and "idd_pd_na" not in result
 
 
 def wakeup_supply(time):
@@ -244,6 +243,158 @@ def test_wakeup_refuses_a_short_frame(tmp_path):
     write_table(tmp_path / "wakeup.dat", columns)
     with pytest.raises(measure.MeasureError):
         measure.wakeup(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Supply benches with the routed sequencer
+# ----------------------------------------------------------------------------
+def power_down_run(supply, run_edges=(), stop=30 * US, step=0.01 * US):
+    time = np.arange(0.0, stop + step / 2, step)
+    return {
+        "time": time,
+        "v(power_down)": np.full_like(time, VDD),
+        "v(run)": logic(time, list(run_edges), False),
+        "i(vdd)": -supply(time),
+    }
+
+
+def test_power_down_mean_of_last_10_us(tmp_path):
+    # 79 nA while the reset synchronizer is clocked, then 11 nA, 12 nA
+    def supply(time):
+        return np.select([time < 5 * US, time < 20 * US], [79e-9, 11e-9], 12e-9)
+    write_table(tmp_path / "power_down.dat", power_down_run(supply))
+    assert measure.power_down(str(tmp_path))["idd_pd_na"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_power_down_refuses_a_run_in_which_run_rises(tmp_path):
+    # A clocked synchronizer after run's edge adds its current to the window.
+    def supply(time):
+        return np.where(time < 25 * US, 11e-9, 90e-9)
+    write_table(tmp_path / "power_down.dat", power_down_run(supply, run_edges=[25 * US]))
+    with pytest.raises(measure.MeasureError, match="run rose"):
+        measure.power_down(str(tmp_path))
+
+
+def test_power_down_refuses_run_rising_before_the_window(tmp_path):
+    def supply(time):
+        return np.full_like(time, 11e-9)
+    write_table(tmp_path / "power_down.dat", power_down_run(supply, run_edges=[12 * US]))
+    with pytest.raises(measure.MeasureError):
+        measure.power_down(str(tmp_path))
+
+
+def test_power_down_refuses_a_released_channel(tmp_path):
+    columns = power_down_run(lambda time: np.full_like(time, 11e-9))
+    columns["v(power_down)"] = logic(columns["time"], [22 * US], True)
+    write_table(tmp_path / "power_down.dat", columns)
+    with pytest.raises(measure.MeasureError, match="power_down fell"):
+        measure.power_down(str(tmp_path))
+
+
+def test_power_down_short_run_fails(tmp_path):
+    columns = power_down_run(lambda time: np.full_like(time, 11e-9), stop=20 * US)
+    write_table(tmp_path / "power_down.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.power_down(str(tmp_path))
+
+
+def test_power_down_missing_current_fails(tmp_path):
+    columns = power_down_run(lambda time: np.full_like(time, 11e-9))
+    del columns["i(vdd)"]
+    write_table(tmp_path / "power_down.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.power_down(str(tmp_path))
+
+
+ACTIVE_RUN = 2.5 * US
+
+
+def active_run(frame_edges=None, supply=None, step=0.01 * US):
+    """run rises at 2.5 us, power_down falls at 5 us, frames start at 9 and
+    73 us, and the phases follow the sequencer's cycles."""
+    time = np.arange(0.0, 75 * US + step / 2, step)
+    starts = [9 * US, 73 * US]
+    edges = frame_edges or {}
+
+    def at(name, default):
+        return [start + cycle * US for start in starts for cycle in edges.get(name, default)]
+
+    columns = {
+        "time": time,
+        "v(run)": logic(time, [ACTIVE_RUN], False),
+        "v(power_down)": logic(time, [RELEASE], True),
+        "v(reset_integrator)": logic(time, at("reset_integrator", (0, 51)), True),
+        "v(zero)": logic(time, at("zero", (50, 62)), True),
+        "v(sample)": logic(time, at("sample", (51, 60)), False),
+        "v(sample_valid)": logic(time, at("sample_valid", (62, 64)), False),
+    }
+    if supply is None:
+        def supply(time):
+            return np.where(time < 9 * US, 1e-6, np.where(time < 73 * US, 45e-6, 60e-6))
+    columns["i(vdd)"] = -supply(time)
+    return columns
+
+
+def test_active_known_answers(tmp_path):
+    write_table(tmp_path / "active.dat", active_run())
+    result = measure.active(str(tmp_path))
+    assert result["idd_active_ua"] == pytest.approx(45.0, rel=1e-3)
+    assert result["wake_start_routed_us"] == pytest.approx(4.0, abs=0.01)
+    assert result["wake_from_run_us"] == pytest.approx(6.5, abs=0.01)
+    assert result["frame_cycles"] == pytest.approx(64.0, abs=0.01)
+
+
+def test_active_mean_is_over_the_frame_alone(tmp_path):
+    # half the frame at 30 uA, half at 50 uA: the wake before it and the
+    # next frame after it stay out
+    def supply(time):
+        return np.select([time < 9 * US, time < 41 * US, time < 73 * US], [1e-6, 30e-6, 50e-6], 90e-6)
+    write_table(tmp_path / "active.dat", active_run(supply=supply))
+    assert measure.active(str(tmp_path))["idd_active_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, cycles", [
+    ("zero", (49, 62)),
+    ("zero", (50, 63)),
+    ("sample", (51, 59)),
+    ("sample_valid", (61, 64)),
+    ("reset_integrator", (0, 52)),
+])
+def test_active_refuses_a_lost_count(tmp_path, name, cycles):
+    write_table(tmp_path / "active.dat", active_run(frame_edges={name: cycles}))
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.active(str(tmp_path))
+
+
+def test_active_refuses_frames_other_than_64_cycles_apart(tmp_path):
+    columns = active_run()
+    time = columns["time"]
+    columns["v(reset_integrator)"] = logic(time, [9 * US, 60 * US, 72 * US], True)
+    write_table(tmp_path / "active.dat", columns)
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.active(str(tmp_path))
+
+
+def test_active_refuses_power_down_moving_again(tmp_path):
+    columns = active_run()
+    columns["v(power_down)"] = logic(columns["time"], [RELEASE, 40 * US], True)
+    write_table(tmp_path / "active.dat", columns)
+    with pytest.raises(measure.MeasureError, match="moved again"):
+        measure.active(str(tmp_path))
+
+
+def test_active_with_one_frame_fails(tmp_path):
+    columns = active_run()
+    columns["v(reset_integrator)"] = logic(columns["time"], [9 * US, 60 * US], True)
+    write_table(tmp_path / "active.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.active(str(tmp_path))
+
+
+def test_active_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled.dat"), tmp_path / "active.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.active(str(tmp_path))
 
 
 def test_startup_worst_of_both_outputs(tmp_path):

@@ -287,6 +287,11 @@ def test_block_includes_stay_without_a_netlist_that_holds_them():
     assert ".subckt ota " in text
 
 
+def test_load_ota_comes_from_the_schematic_only_when_the_netlist_has_none():
+    assert ".subckt ota " in model.load_cells({"bias", "integrator", "readout", "sample_hold"})
+    assert model.load_cells({"bias", "integrator", "readout", "sample_hold", "ota"}) == ""
+
+
 def test_missing_deck_or_replacement_fails():
     with pytest.raises(MeasureError):
         model.inline(os.path.join(ROOT, "benches", "no_such_deck.spice"))
