@@ -10,6 +10,10 @@ results=$work/results/sky130hd/sequencer/base
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 export TMPDIR=/tmp
+
+# The stock flow's rules rely on a serial make, so it must not inherit the
+# jobs and keep-going of a make that calls this script.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 flow=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
       FLOW_SOURCE="$root" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}")
 
