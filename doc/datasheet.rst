@@ -124,13 +124,16 @@ conditions of every bench.
 Every row of the specification is given below with its limit and its
 figure at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
 -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come
-from the CI run of commit bf0d656 (``.ci/run`` on a clean clone, which runs
-``make test``). In the Netlist
-column, extracted means the channel with the integrator from its extracted
-layout (capacitance only) and the other blocks from their schematics with
-estimated wire loads, and model means the real-number model with parameters
-from block runs at that corner. The sequencer is co-simulated in Icarus on
-its own supply, so the supply currents are the front end's alone. An empty
+from the CI run of commit 2043061 (``.ci/run`` on a clean clone, which runs
+``make test``). In the Netlist column, extracted means the channel with the
+integrator and the readout from their extracted layouts (capacitance only)
+and the bias and the sample-and-hold from their schematics with estimated
+wire loads, and the sequencer co-simulated in Icarus. Routed means the same
+channel with the routed sequencer on the kit's cells on its supply. Block
+means the drawn block alone, extracted, and model means the real-number
+model with parameters from block runs at that corner. signoff prints every
+channel row as met on the schematic, because the bias and the
+sample-and-hold are still schematics, and the block rows as met. An empty
 cell is a corner that the row does not name.
 
 .. list-table::
@@ -145,34 +148,34 @@ cell is a corner that the row does not name.
      - Netlist
    * - Transimpedance, typical (Mohm)
      - 48.5 to 51.5
-     - 49.35
+     - 49.41
      -
      -
      - extracted
    * - Transimpedance, every corner (Mohm)
      - 42 to 59
-     - 49.35
-     - 43.85
-     - 55.92
+     - 49.41
+     - 43.89
+     - 55.99
      - extracted
    * - Integral nonlinearity, endpoint line (% of span)
      - at most 1
-     - 0.011
-     - 0.009
+     - 0.010
      - 0.012
+     - 0.011
      - extracted
    * - Input node movement, 0 to 10 nA (uV)
      - at most 1000
-     - 445
-     - 505
+     - 446
+     - 510
      - 401
      - extracted
    * - Zero-input output, mean less 3 sigma of 20 mismatch samples (% of
        full scale)
      - -2 to 2
-     - -0.281
-     - -0.232
-     - -0.284
+     - -0.038
+     - -0.034
+     - -0.029
      - extracted
    * - Power-down release to integration start (us)
      - at most 5
@@ -182,40 +185,46 @@ cell is a corner that the row does not name.
      - extracted
    * - First sample after wake against steady state, 10 nA (%)
      - at most 1
-     - 0.038
-     - 0.063
-     - 0.018
+     - 0.030
+     - 0.050
+     - 0.013
      - extracted
-   * - Supply current, active, front end (uA)
+   * - Supply current, active, routed sequencer included (uA)
      - at most 100
-     - 40.4
+     - 40.6
      -
      -
-     - extracted
-   * - Supply current, powered down, front end (nA)
+     - routed
+   * - Supply current, powered down, routed sequencer included (nA)
      - at most 100
      -
      -
-     - 7.81
-     - extracted
+     - 11.1
+     - routed
    * - Integrator OTA phase margin in the channel, worst phase (deg)
      - at least 55
-     - 87.2
-     - 88.6
-     - 85.7
+     - 88.2
+     - 89.4
+     - 86.9
      - extracted
    * - Integrator OTA phase margin, drawn block alone (deg)
      - at least 55
-     - 85.2
-     - 85.6
-     - 84.7
-     - extracted
-   * - Readout OTA phase margin, worst phase (deg)
+     - 86.2
+     - 86.4
+     - 85.7
+     - block
+   * - Readout OTA phase margin in the channel, worst phase (deg)
      - at least 55
-     - 81.6
-     - 88.4
-     - 74.4
+     - 79.8
+     - 86.4
+     - 73.0
      - extracted
+   * - Readout OTA phase margin, drawn block alone (deg)
+     - at least 55
+     - 80.0
+     - 86.1
+     - 75.1
+     - block
    * - Bias settling after supply ramp and wake (%)
      - at most 1
      - 2.2e-14
@@ -225,18 +234,18 @@ cell is a corner that the row does not name.
    * - Input-referred noise, estimate from .noise (pA rms)
      - at most 20, stretch
      - 13.3
-     - 12.3
+     - 12.2
      - 14.2
      - extracted
    * - Model transfer gain against the transistors (%)
      - at most 2
-     - 0.084
-     - 0.109
-     - 0.044
+     - 0.076
+     - 0.093
+     - 0.037
      - model
    * - Model transimpedance, typical (Mohm)
      - 48.5 to 51.5
-     - 49.41
+     - 49.46
      -
      -
      - model
@@ -292,13 +301,17 @@ the release of power_down (the specification's wake row), integration starts
 exactly 4 cycles later. From the rising edge of run, power_down falls on the
 second or third rising edge of clk, since run passes a two-flop
 synchronizer, so integration starts 6 to 7 us after run rises. The first
-sample after wake-up is within 0.063% of a steady-state sample at
+sample after wake-up is within 0.050% of a steady-state sample at
 10 nA (section 4). Inside the sequencer the clock stops at the edge that
-raises power_down and starts again when run rises.
+raises power_down and starts again when run rises. The routed netlist on
+transistors gives the same delays: in the active run at tt, with run rising
+half a cycle after a clock edge, integration started 4.00 us after the
+release of power_down and 6.50 us after run rose.
 
 The plot below shows the wakeup run at tt of the same CI run: out - vref, the
-power_down and reset_integrator phases, and the front end's supply current
-averaged over each clock cycle.
+power_down and reset_integrator phases, and the supply current of the
+channel without the sequencer, which is co-simulated on its own supply in
+that run, averaged over each clock cycle.
 
 .. image:: figures/wakeup.png
    :width: 70%
@@ -341,7 +354,8 @@ end of integration (readout sampling at the fall of zero) and the opening of
 the hold's top switch. Each term is the .noise output integrated over its
 band at that node in that phase, carried to the held output by gains from AC
 runs at the same corner, and referred to the input through 50 us / Cint. The
-reference's own noise is left out. The terms are given in the table below.
+reference's own noise is left out. The terms from the CI run of section 4
+are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -353,19 +367,19 @@ reference's own noise is left out. The terms are given in the table below.
      - fast
    * - Reset release, cycle 0
      - 10.3
-     - 9.43
-     - 11.1
+     - 9.40
+     - 11.0
    * - End of integration, cycle 50
-     - 8.27
-     - 7.66
-     - 8.76
+     - 8.26
+     - 7.63
+     - 8.77
    * - Top switch opening, cycle 60
      - 1.61
-     - 1.63
+     - 1.62
      - 1.58
    * - Total
      - 13.3
-     - 12.3
+     - 12.2
      - 14.2
 
 9 Real-Number Model
@@ -394,9 +408,11 @@ and out tracks ro_out while sample is high and holds from its fall.
 The model bench (``model``) makes the parameters at each sign-off corner
 from block runs of the drawn and extracted integrator (loaded by the
 readout, 0 to 12 nA in five levels with the corner's dark current), the
-readout (six levels from 0 to 0.7 V, loaded by the sample-and-hold and
-Cadc), the sample-and-hold (six levels), and the bias with two OTA loads
-(wake delay and time constant). It writes them to a text file, runs the
+drawn and extracted readout (six levels from 0 to 0.7 V, loaded by the
+sample-and-hold and Cadc), the sample-and-hold (six levels), and the bias
+with two OTA loads from the OTA's schematic (wake delay and time
+constant), since the extraction of the drawn blocks holds no OTA cell of
+its own. It writes them to a text file, runs the
 model in Icarus under the sequencer at 0 and 10 nA, and compares its
 transimpedance with that of the channel on transistors, which the same
 bench runs at 0 and 10 nA. The table below gives the agreement.
@@ -410,33 +426,33 @@ bench runs at 0 and 10 nA. The table below gives the agreement.
      - slow
      - fast
    * - Model transimpedance (Mohm)
-     - 49.41
-     - 43.92
-     - 55.95
+     - 49.46
+     - 43.95
+     - 56.02
    * - Transistor transimpedance, same bench (Mohm)
-     - 49.36
-     - 43.87
-     - 55.93
+     - 49.42
+     - 43.91
+     - 56.00
    * - Gain error (%, limit 2)
-     - 0.084
-     - 0.109
-     - 0.044
+     - 0.076
+     - 0.093
+     - 0.037
    * - Integrator offset (mV)
-     - -0.796
-     - -0.695
-     - -0.526
+     - 0.089
+     - 0.048
+     - 0.198
    * - Readout offset (mV)
-     - 0.001
-     - 0.005
-     - 0.007
+     - 0.164
+     - 0.093
+     - 0.215
    * - Hold pedestal (mV)
      - -0.116
-     - 0.016
+     - 0.017
      - -0.073
    * - Wake delay and time constant (ns)
-     - 135 and 47
-     - 294 and 46
-     - 86 and 22
+     - 134 and 46
+     - 290 and 47
+     - 87 and 21
 
 The model is compiled with the sequencer's sources and takes its parameter
 file from a plusarg::
@@ -449,12 +465,12 @@ hold), and ``expected_output(current)`` gives the held out - vref for a
 constant current over one integration. The model stops on a parameter file
 with a missing or unknown entry, fewer than five levels in a table, or
 levels out of order. ``make linearity`` runs the 64-level record and 50
-wake-up cycles on the model, outside CI. Run on commit 970b02b with the
-parameters of its own model bench run at tt, it gave an endpoint
-nonlinearity of 0.0056% over 64 levels, against 0.0105% for the
-transistors' six levels in the transfer run beside it (extracted
-integrator), and in every one of the 50 wake-up cycles integration started
-4.00 us after the release with a first frame equal to the third.
+wake-up cycles on the model, outside CI. Run on the sources of commit
+2043061 with the parameters of its own model bench run at tt, it gave an
+endpoint nonlinearity of 0.0053% over 64 levels, against 0.0101% for the
+transistors' six levels in the transfer run beside it (integrator and
+readout extracted), and in every one of the 50 wake-up cycles integration
+started 4.00 us after the release with a first frame equal to the third.
 
 The wake term from the bias run is negligible, because the bias settles in
 well under a microsecond against the 4 us before integration starts. The
@@ -581,7 +597,7 @@ the phase logic in a column at the right.
 .. image:: figures/readout_layout.png
    :width: 90%
 
-The table below gives the sign-off of each drawn block alone from RUNREF.
+The table below gives the sign-off of each drawn block alone from the CI run of commit 2043061.
 Antenna and density rules were not run.
 
 .. list-table::
@@ -665,6 +681,11 @@ The limitations below are known and do not stand in signoff/pending.
   No row of the specification bounds it.
 - The wiring between blocks is still estimated in channel.spice, because
   no top cell of the column is drawn.
+- With the readout drawn, ro_out dips to 0.420 V at the zero edges at the
+  fast corner (CI run of section 4), below the 0.4355 V of the schematic
+  run in which ``make edge-charge`` bounded the charge lost by the off
+  switches (review finding L-3). That run was not repeated on the drawn
+  readout.
 - The readout's poly resistors are drawn as the generator's 25 um
   segments, and the kit adds about 590 ohm of contact to each, so Ra2 and
   Rc simulate about 2% above 500 and 250 kohm.

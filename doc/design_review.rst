@@ -123,11 +123,12 @@ design as it now stands.
    * - R2-2
      - The power-down row left out the sequencer, whose running clock alone
        can exceed 100 nA.
-     - Not built yet, and listed in ``signoff/pending``. The sequencer's
-       clock is to be gated while power_down is high and run is low, and
-       the routed sequencer's leakage and clock current added to
-       ``idd_pd_na``, once the flow exists.
-     - ``signoff/pending`` row ``sequencer_power_down_current``.
+     - Fixed. The sequencer's clock is gated while it is powered down
+       with run low (R3-1), and the routed sequencer on the kit's cells
+       shares the channel's supply in the power-down and active runs
+       (R4-1, R4-2).
+     - ``power_down`` (``idd_pd_na``) and ``active``
+       (``idd_active_ua``).
 
 3 Third Review of the Plan
 --------------------------
@@ -343,9 +344,14 @@ and wakeup waveforms. The cases found and their coverage are listed below.
      - The OTA is drawn once as a cell with its high-impedance nodes
        routed locally, and the integrator and readout place it. In the
        integrator vint now couples 0.23 fF to mirror and nothing to pdb,
-       and in to vint is 4.72 fF.
-     - ``integrator`` and ``readout`` configurations (extraction); the
-       README gives the wiring on in, vint, x, p and the OTA's nodes.
+       and in to vint is 4.72 fF. In the readout the wiring across each
+       ratio capacitor is 3.79 to 4.01 fF, the two sides match within
+       0.22 fF, and the only phase line that reaches x or p, phi_z1, gives
+       0.063 fF to each. The OTA's mirror, fold and cascode-gate nodes
+       carry 12 to 20 fF each.
+     - ``integrator`` and ``readout`` configurations (DRC, LVS,
+       extraction); the README gives the extracted wiring on in, vint, x,
+       p and the OTA's nodes against the layout budget.
    * - L-7
      - Frame-to-frame lag: a 0 nA frame after a 10 nA frame read 0.29 mV
        lower than after a 0 nA frame at the slow corner, because the
@@ -388,10 +394,13 @@ below.
      - One 121 us routed run costs 20 minutes a corner and would take CI
        past 30 minutes.
      - serious
-     - Two short runs, ``power_down`` (30 us, fast) and ``active`` (75 us,
-       tt), each with its ``minutes`` set from a timed run under load. The
+     - Two short runs, ``power_down`` (30 us, fast) and ``active`` (74 us,
+       tt). In the CI run of commit 2043061, with every core busy, they
+       took 149 s and 906 s, and their ``minutes`` are 15 and 45. The
+       transfer, offset, wakeup and model runs take steps of up to 50 ns,
+       which halved the transfer run with the same figures, and the
        configurations run side by side in ``make test``.
-     - CI wall time in the README.
+     - CI wall time in the README (1527 s in that run).
    * - R4-3
      - Once a block is drawn, a fault that patches only its schematic
        leaves the extracted netlist unchanged or breaks LVS.

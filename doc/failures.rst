@@ -388,6 +388,27 @@ The readout was then drawn on the same cell (``layout/readout.tcl``).
        alone then kept every phase edge on its cycle through a whole
        frame, and the active run at tt checks all seven phase edges of
        its frame. KLU takes back about a fifth of the time.
+   * - ``make test``
+     - On a clean clone the stock flow stopped after its floorplan with
+       ``No rule to make target 2_1_floorplan.sdc``.
+     - The configurations now run side by side from a parallel make with
+       keep-going, and the flow's own make inherited those flags through
+       MAKEFLAGS. Its rules rely on a serial make.
+     - ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it
+       calls the flow.
+   * - sign-off time
+     - The first timed sign-off of the channel with the routed benches
+       would have taken CI past 30 minutes.
+     - signoff starts the runs in the order of the locked rows, so the
+       active run, the longest at about 15 minutes, waits for the transfer,
+       60 offset and wakeup runs. The transfer, offset and wakeup decks
+       also took steps of 10 ns at most, because ngspice caps the step at
+       the print step.
+     - Those decks and the model bench's runs allow 50 ns steps. The
+       transfer run at tt took 89 s instead of 181 s and gave the same
+       figures within 0.1% (input_move 439.9 against 440.4 uV). The
+       channel's configuration gets every core, and the drawn blocks run
+       beside it while the flow builds.
    * - ``benches/measure.py``
      - The new refusal of a wakeup run whose power_down moves again refused
        every co-simulated run.
