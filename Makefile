@@ -151,8 +151,7 @@ plots:
 # because only the channel reads it. signoff run exits 0 on PASS and OPEN,
 # and every verdict line is checked once all have finished.
 SIGNOFF_NAMES := $(notdir $(SIGNOFF_CONFIGS:.toml=))
-SIGNOFF_JOBS  := frontend=8
-signoff_jobs   = $(or $(patsubst $(1)=%,%,$(filter $(1)=%,$(SIGNOFF_JOBS))),2)
+signoff_jobs   = $(if $(filter frontend,$(1)),8,2)
 
 signoff: rtl layout
 	mkdir -p build

@@ -256,25 +256,33 @@ def offset(folder):
     return {"zero_output_pct": 100.0 * held / FULL_SCALE}
 
 
+# A sequencer whose phases went wrong is refused rather than read.
+def single_release(table, time, level):
+    """The one fall of power_down. A rise under reset, before it, is
+    allowed."""
+    line = column(table, "v(power_down)")
+    releases = crossings(time, line, level, "fall")
+    if not releases:
+        raise MeasureError("power_down never released")
+    if len(releases) > 1 or any(rise > releases[0] for rise in crossings(time, line, level, "rise")):
+        raise MeasureError("power_down moved again after the release")
+    return releases[0]
+
+
+def check_frame_spacing(starts):
+    for first, second in zip(starts, starts[1:]):
+        if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:
+            raise MeasureError(f"frames {(second - first) / 1e-6:.3f} us apart, not {FRAME_CYCLES}")
+
+
 def wakeup(folder):
     table = read_table(os.path.join(folder, "wakeup.dat"))
     time = column(table, "time")
-    level = logic_level(table)
-    releases = crossings(time, column(table, "v(power_down)"), level, "fall")
-    if not releases:
-        raise MeasureError("power_down never released")
-    release = releases[0]
+    release = single_release(table, time, logic_level(table))
     starts = [start for start in frame_starts(table) if start > release]
     if len(starts) < 3:
         raise MeasureError(f"{len(starts)} frames after wake, wakeup needs 3")
-
-    # A sequencer whose phases went wrong is refused rather than read.
-    rises = crossings(time, column(table, "v(power_down)"), level, "rise")
-    if len(releases) > 1 or any(rise > release for rise in rises):
-        raise MeasureError("power_down moved again after the release")
-    for first, second in zip(starts[:2], starts[1:3]):
-        if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:
-            raise MeasureError(f"frames {(second - first) / 1e-6:.3f} us apart, not {FRAME_CYCLES}")
+    check_frame_spacing(starts[:3])
     held = held_outputs(table, starts[:3])
     if held[2] == 0:
         raise MeasureError("steady-state sample is zero")
@@ -318,8 +326,7 @@ def power_down(folder):
     if time[-1] < POWER_DOWN_RUN:
         raise MeasureError(f"run ends at {time[-1] / 1e-6:.3g} us, before {POWER_DOWN_RUN / 1e-6:.3g} us")
     start = time[-1] - POWER_DOWN_WINDOW
-    run_edges = crossings(time, column(table, "v(run)"), level, "rise")
-    if run_edges or float(np.max(column(table, "v(run)"))) > level:
+    if float(np.max(column(table, "v(run)"))) > level:
         raise MeasureError("run rose during the power-down run")
     power_down_line = column(table, "v(power_down)")
     if crossings(time, power_down_line, level, "fall") or float(np.min(power_down_line[time >= start])) < level:
@@ -334,13 +341,7 @@ def active(folder):
     table = read_table(os.path.join(folder, "active.dat"))
     time = column(table, "time")
     level = logic_level(table)
-    power_down_line = column(table, "v(power_down)")
-    releases = crossings(time, power_down_line, level, "fall")
-    if len(releases) != 1:
-        raise MeasureError(f"power_down released {len(releases)} times, not once")
-    release = releases[0]
-    if any(rise > release for rise in crossings(time, power_down_line, level, "rise")):
-        raise MeasureError("power_down moved again after the release")
+    release = single_release(table, time, level)
     runs = crossings(time, column(table, "v(run)"), level, "rise")
     if len(runs) != 1 or runs[0] > release:
         raise MeasureError("run must rise once, before the release")
@@ -350,9 +351,7 @@ def active(folder):
         raise MeasureError(f"{len(starts)} frame starts, active needs 2")
     if starts[0] < release:
         raise MeasureError("a frame started before the release of power_down")
-    for first, second in zip(starts, starts[1:]):
-        if abs(second - first - FRAME_CYCLES * CYCLE) > FRAME_TOLERANCE:
-            raise MeasureError(f"frames {(second - first) / 1e-6:.3f} us apart, not {FRAME_CYCLES}")
+    check_frame_spacing(starts)
 
     # every phase edge of the whole frame on its cycle
     frame = starts[0]

@@ -502,8 +502,8 @@ flow builds no clock tree on clk, and ``flow/check_clock.py`` fails the
 build unless clk reaches exactly one pin, the or2's input, and the or2
 drives the dlclkp. The routed netlist is written by OpenROAD's write_cdl and
 simulated on the kit's cells, on the channel's supply, in the power_down
-and active benches of section 4. The results of the flow are given in the
-table below. The slack figures come from OpenSTA on the routed design,
+and active benches of section 4. The results of the flow in the CI run of
+section 4 are given in the table below. The slack figures come from OpenSTA on the routed design,
 one corner loaded at a time, with a 5% derate, on the kit's
 ss_n40C_1v60 and ff_n40C_1v95 Liberty (the views with the least slack near
 the sign-off corners).
@@ -634,7 +634,8 @@ Antenna and density rules were not run.
      - caught
 
 The extracted wiring on the sensitive nets is given below against the
-layout budget of the design (capacitance extraction only).
+layout budget of the design, from the netlists that signoff extracted
+(capacitance only) in the same CI run.
 
 .. list-table::
    :header-rows: 1

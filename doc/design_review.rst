@@ -344,7 +344,8 @@ and wakeup waveforms. The cases found and their coverage are listed below.
      - The OTA is drawn once as a cell with its high-impedance nodes
        routed locally, and the integrator and readout place it. In the
        integrator vint now couples 0.23 fF to mirror and nothing to pdb,
-       and in to vint is 4.72 fF. In the readout the wiring across each
+       and in to vint is 4.72 fF (extracted, CI run of commit 2043061).
+       In the readout the wiring across each
        ratio capacitor is 3.79 to 4.01 fF, the two sides match within
        0.22 fF, and the only phase line that reaches x or p, phi_z1, gives
        0.063 fF to each. The OTA's mirror, fold and cascode-gate nodes

@@ -6,9 +6,10 @@ Design Failures
 ===============
 
 Each failure met while the channel was designed is listed with its cause and
-its fix. The figures in this log come from block-level ngspice runs on the
-schematic, made while each block was sized and not kept as benches. The
-figures that stand for the design are those of ``signoff run`` in the README.
+its fix. Unless a section says otherwise, the figures in this log come from
+block-level ngspice runs on the schematic, made while each block was sized
+and not kept as benches. The figures that stand for the design are those of
+``signoff run`` in the README.
 
 1 Blocks
 --------
@@ -140,7 +141,9 @@ script.
 
 These failures were met while the OTA was drawn once as a cell
 (``layout/ota.tcl``) and the integrator was redrawn on it in the column
-format. Each was found by signoff's DRC, LVS or extraction of the built GDS.
+format. Each was found by signoff's DRC, LVS or extraction of the built GDS,
+and the capacitances given are from those extractions of the layout as it
+then stood (capacitance only), not kept as runs.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +202,9 @@ format. Each was found by signoff's DRC, LVS or extraction of the built GDS.
      - The anchors are passed as strings. The fault now gives a clean slip
        that LVS reports as in missing one source.
 
-The readout was then drawn on the same cell (``layout/readout.tcl``).
+The readout was then drawn on the same cell (``layout/readout.tcl``). Its
+capacitances and margins below come from signoff's extraction and loop
+bench on the layout as it then stood, not kept as runs.
 
 .. list-table::
    :header-rows: 1
@@ -372,9 +377,10 @@ The readout was then drawn on the same cell (``layout/readout.tcl``).
        compare equal as floating-point numbers.
      - The point is written 1u as well.
    * - active, routed
-     - In the first active run at tt (Gear at reltol 1e-4, no bypass,
-       largest step 100 ns, 22 minutes) the phases after cycle 51 came two
-       cycles late. sample fell at cycle 62, zero rose at 64, and the next
+     - In the first active run at tt (channel with the integrator
+       extracted and the other blocks schematic, Gear at reltol 1e-4, no
+       bypass, largest step 100 ns, 22 minutes; not kept) the phases after
+       cycle 51 came two cycles late. sample fell at cycle 62, zero rose at 64, and the next
        frame did not start.
      - The routed sequencer alone, with the same settings, showed count[0]
        and count[1] falling 0.74 ns into a clock ramp at 15 and 62 us,
@@ -388,6 +394,19 @@ The readout was then drawn on the same cell (``layout/readout.tcl``).
        alone then kept every phase edge on its cycle through a whole
        frame, and the active run at tt checks all seven phase edges of
        its frame. KLU takes back about a fifth of the time.
+   * - model
+     - With the readout drawn, the model bench stopped at every corner:
+       ``cells.spice holds no subcircuit ota``.
+     - The bias run and the readout sweep load the bias with OTAs, which
+       the bench took from the netlist. Once both OTA blocks are
+       extracted flat, the netlist holds no ota subcircuit.
+     - The bench takes its load OTA from circuits/ota.spice when the
+       netlist has none (``load_cells``, tested).
+   * - transfer
+     - With the readout drawn, a transfer run at tt hit the bench's
+       10-minute limit at a load average of 6 (5 min 45 s of CPU).
+     - The limit had been set on an idle machine.
+     - ``minutes`` is 20, and the deck now allows 50 ns steps (below).
    * - ``make test``
      - On a clean clone the stock flow stopped after its floorplan with
        ``No rule to make target 2_1_floorplan.sdc``.
@@ -405,8 +424,10 @@ The readout was then drawn on the same cell (``layout/readout.tcl``).
        also took steps of 10 ns at most, because ngspice caps the step at
        the print step.
      - Those decks and the model bench's runs allow 50 ns steps. The
-       transfer run at tt took 89 s instead of 181 s and gave the same
-       figures within 0.1% (input_move 439.9 against 440.4 uV). The
+       transfer deck of a sign-off run at tt (integrator extracted, readout
+       schematic), run again by hand with each step limit, took 89 s
+       instead of 181 s and gave the same figures within 0.1% (input_move
+       439.9 against 440.4 uV). The
        channel's configuration gets every core, and the drawn blocks run
        beside it while the flow builds.
    * - ``benches/measure.py``

@@ -78,7 +78,7 @@ In the same CI run both blocks gave SIGNOFF PASS: zero DRC errors (antenna and d
 
 ![Drawn readout](doc/figures/readout_layout.png)
 
-The extracted wiring capacitance of each drawn block (capacitance only) is listed below against the layout budget of the design. Couplings are between the two nets named; totals are all wiring capacitance on a net. The OTA's nodes are named as the extraction names them inside each block.
+The extracted wiring capacitance of each drawn block, from the netlists that signoff extracted (capacitance only) in the same CI run, is listed below against the layout budget of the design. Couplings are between the two nets named; totals are all wiring capacitance on a net. The OTA's nodes are named as the extraction names them inside each block.
 
 | Block | Net or pair | Extracted (fF) | Budget |
 |---|---|---|---|
