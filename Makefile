@@ -3,12 +3,12 @@
 # ============================================================================
 SIGNOFF_CONFIG := signoff/frontend.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_BENCHES := transfer offset wakeup
+CHANNEL_BENCHES := transfer wakeup noise stability offset startup
 PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout layout-plot channel edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow layout layout-plot channel lag edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -37,7 +37,7 @@ flow: build/flow/sequencer.cdl
 # ----------------------------------------------------------------------------
 # Each block script sources layout/ota.tcl and layout/draw.tcl, so the
 # shared cell and primitives rebuild every block.
-LAYOUT_BLOCKS := integrator readout
+LAYOUT_BLOCKS := integrator readout sample_hold bias
 LAYOUT_SHARED := layout/draw.tcl layout/ota.tcl
 
 build/layout/%.gds: layout/%.tcl $(LAYOUT_SHARED)
@@ -58,10 +58,25 @@ layout-plot: layout
 # ----------------------------------------------------------------------------
 # Channel at the typical corner
 # ----------------------------------------------------------------------------
+# The benches run side by side, one thread each, and the offset bench runs
+# its nominal sample only. The transfer run is the longest.
+CHANNEL_DIR := build/channel
+
 channel: rtl layout
-	set -e; for bench in $(CHANNEL_BENCHES); do \
-	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner tt; \
-	done
+	rm -rf $(CHANNEL_DIR)
+	mkdir -p $(CHANNEL_DIR)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j$(words $(CHANNEL_BENCHES)) \
+	  $(CHANNEL_BENCHES:%=$(CHANNEL_DIR)/%.txt); status=$$?; \
+	for bench in $(CHANNEL_BENCHES); do \
+	  grep -h "^$$bench tt\|^row " $(CHANNEL_DIR)/$$bench.txt || echo "$$bench: no figures"; \
+	done; \
+	echo "channel wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+$(CHANNEL_DIR)/%.txt: FORCE
+	@signoff sim $(SIGNOFF_CONFIG) $* --corner tt --samples 0 -j 1 --out $(CHANNEL_DIR)/runs/$* \
+	  > $@ 2>&1 || { cat $@; echo "channel bench $* failed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
@@ -107,6 +122,25 @@ build/crossings/%.txt: FORCE
 	fi
 
 FORCE:
+
+# ----------------------------------------------------------------------------
+# Frame-to-frame lag, outside CI
+# ----------------------------------------------------------------------------
+# A 0 nA frame after a 10 nA frame against one after a 0 nA frame, at the
+# three sign-off corners side by side.
+LAG_CONFIG  := lag/lag.toml
+LAG_CORNERS := tt slow fast
+
+lag: rtl layout
+	rm -rf build/lag
+	mkdir -p build/lag
+	@$(MAKE) --no-print-directory -k -j$(words $(LAG_CORNERS)) $(LAG_CORNERS:%=build/lag/%.txt); status=$$?; \
+	grep -h '^lag ' $(LAG_CORNERS:%=build/lag/%.txt); \
+	exit $$status
+
+build/lag/%.txt: FORCE
+	@signoff sim $(LAG_CONFIG) lag --corner $* --samples 0 -j 1 --out build/lag/runs/$* \
+	  > $@ 2>&1 || { cat $@; echo "lag run $* failed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Off-switch leakage at the ro_out edges, fast corner

@@ -6,6 +6,8 @@ Integrator loop gain bench
 * opened at in_sense. Each carries its detector capacitance on in and the
 * readout's tracking capacitors on vint and in, where the readout loads it.
 
+.include benches/photodetector.spice
+
 Vdd   vdd 0 {vdd}
 Vlow  low 0 0
 Vhigh high 0 {vdd}
@@ -19,7 +21,7 @@ Ibias_ir    ibias_ir 0 2u
 Xint_ir     vdd 0 fb_ir sense_ir vint_ir vref_ir ibias_ir low high integrator
 Vprobe_ir   sense_ir fb_ir DC 0 AC 0
 Iprobe_ir   0 sense_ir DC 0 AC 0
-Cdet_ir     fb_ir 0 5p
+Xdet_ir     fb_ir 0 0 photodetector dark=0
 XCsa_ir     vint_ir vref_ir sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCsb_ir     fb_ir   vref_ir sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
@@ -33,7 +35,7 @@ Ibias_ii    ibias_ii 0 2u
 Xint_ii     vdd 0 fb_ii sense_ii vint_ii vref_ii ibias_ii low low integrator
 Vprobe_ii   sense_ii fb_ii DC 0 AC 0
 Iprobe_ii   0 sense_ii DC 0 AC 0
-Cdet_ii     fb_ii 0 5p
+Xdet_ii     fb_ii 0 0 photodetector dark=0
 XCsa_ii     vint_ii vref_ii sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCsb_ii     fb_ii   vref_ii sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 Rdc_ii      vint_ii fb_ii 1G

@@ -294,6 +294,47 @@ def wakeup(folder):
 
 
 # ----------------------------------------------------------------------------
+# Frame-to-frame lag
+# ----------------------------------------------------------------------------
+LAG_REFERENCE = 1          # 0 nA frame after a 0 nA frame
+LAG_AFTER = 3              # 0 nA frame after a 10 nA frame
+LAG_LEAD = 20e-9           # s, read ahead of the fall of reset_integrator
+
+
+def lag(folder):
+    """Held output of a zero-input frame after a full-scale frame against
+    one after a zero-input frame, and vref, in and vint as reset opens at
+    the start of each of the two frames. They are read just ahead of the
+    fall of reset_integrator, because its edge kicks in by a few mV."""
+    table = read_table(os.path.join(folder, "lag.dat"))
+    time = column(table, "time")
+    starts = frame_starts(table)
+    if len(starts) < LAG_AFTER + 1:
+        raise MeasureError(f"{len(starts)} frames, lag needs {LAG_AFTER + 1}")
+    starts = starts[:LAG_AFTER + 1]
+    check_frame_spacing(starts)
+    reference, after = held_outputs(table, [starts[LAG_REFERENCE], starts[LAG_AFTER]])
+
+    vref = column(table, "v(vref)")
+    vin = column(table, "v(in)")
+    vint = column(table, "v(vint)")
+    results = {
+        "lag_held_reference_mv": reference * 1e3,
+        "lag_held_after_mv": after * 1e3,
+        "lag_pct": 100.0 * (after - reference) / FULL_SCALE,
+    }
+    opened = {}
+    for label, frame in (("reference", LAG_REFERENCE), ("after", LAG_AFTER)):
+        instant = starts[frame] - LAG_LEAD
+        opened[label] = (value_at(time, vref, instant), value_at(time, vin - vref, instant))
+        results[f"lag_in_{label}_mv"] = opened[label][1] * 1e3
+        results[f"lag_vint_{label}_uv"] = value_at(time, vint - vin, instant) * 1e6
+    results["lag_vref_step_uv"] = (opened["after"][0] - opened["reference"][0]) * 1e6
+    results["lag_in_step_uv"] = (opened["after"][1] - opened["reference"][1]) * 1e6
+    return results
+
+
+# ----------------------------------------------------------------------------
 # Supply current with the routed sequencer
 # ----------------------------------------------------------------------------
 POWER_DOWN_WINDOW = 10 * CYCLE
@@ -306,7 +347,7 @@ FRAME_EDGES = (
     ("v(reset_integrator)", "rise", 51),
     ("v(sample)", "rise", 51),
     ("v(sample)", "fall", 60),
-    ("v(zero)", "rise", 62),
+    ("v(zero)", "rise", 61),
     ("v(sample_valid)", "rise", 62),
     ("v(sample_valid)", "fall", 64),
 )
@@ -488,6 +529,41 @@ def noise(folder):
 
 
 # ----------------------------------------------------------------------------
+# Sample-and-hold alone
+# ----------------------------------------------------------------------------
+HOLD_LEVELS = 6
+HOLD_READ = 3.5 * CYCLE    # sample fall to the read, as cycle 63.5 after cycle 60
+HOLD_GAIN = (0.9, 1.1)     # held step over ro_out step
+
+
+def hold(folder):
+    """out - vref 3.5 us after each fall of sample against the ro_out level
+    of that sample, and the largest deviation from their endpoint line as a
+    percentage of full scale. A hold that does not follow ro_out is refused,
+    since its flat line would read as linear."""
+    table = read_table(os.path.join(folder, "hold.dat"))
+    time = column(table, "time")
+    sample = column(table, "v(sample)")
+    falls = crossings(time, sample, float(np.max(sample)) / 2.0, "fall")
+    if len(falls) != HOLD_LEVELS:
+        raise MeasureError(f"{len(falls)} falls of sample, hold needs {HOLD_LEVELS}")
+    level = column(table, "v(ro_out_source)") - column(table, "v(vref_source)")
+    held_out = column(table, "v(out)") - column(table, "v(vref)")
+    inputs = [value_at(time, level, fall) for fall in falls]
+    held = [value_at(time, held_out, fall + HOLD_READ) for fall in falls]
+    if any(second <= first for first, second in zip(inputs, inputs[1:])):
+        raise MeasureError("ro_out levels do not rise from sample to sample")
+    gain, inl = endpoint_line(inputs, held)
+    if not HOLD_GAIN[0] <= gain <= HOLD_GAIN[1]:
+        raise MeasureError(f"held output moves {gain:.3g} times ro_out")
+
+    results = {"inl_pct": inl * abs(held[-1] - held[0]) / FULL_SCALE, "gain": gain}
+    for k, value in enumerate(held, start=1):
+        results[f"held_{k}_mv"] = value * 1e3
+    return results
+
+
+# ----------------------------------------------------------------------------
 # Off-switch leakage while ro_out is under the switched-node floor
 # ----------------------------------------------------------------------------
 SWITCHED_FLOOR = 0.45      # V
@@ -533,6 +609,7 @@ BENCHES = {
     "transfer": transfer,
     "offset": offset,
     "wakeup": wakeup,
+    "lag": lag,
     "power_down": power_down,
     "active": active,
     "startup": startup,
@@ -541,6 +618,7 @@ BENCHES = {
     "readout_loop": readout_loop,
     "noise": noise,
     "edge_charge": edge_charge,
+    "hold": hold,
 }
 
 

@@ -7,6 +7,7 @@ Readout loop gain bench
 * stand-in for the integrating integrator on vint and vsum.
 
 .include circuits/sample_hold.spice
+.include benches/photodetector.spice
 
 Vdd   vdd 0 {vdd}
 Vlow  low 0 0
@@ -40,7 +41,7 @@ Vintegrator_rk  integrator_rk 0 DC 0.45 AC 0
 Rvint_rk        integrator_rk vint_rk {rvint}
 Rvsum_rk        integrator_rk vsum_rk {rvsum}
 XCint_rk        vsum_rk vint_rk sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-Cdet_rk         vsum_rk 0 5p
+Xdet_rk         vsum_rk 0 0 photodetector dark=0
 
 * sample-and-hold
 Xhold_rk        vdd 0 ro_out_rk out_rk vref_rk high sample_hold
@@ -66,7 +67,7 @@ Vintegrator_rt  integrator_rt 0 DC 0.45 AC 0
 Rvint_rt        integrator_rt vint_rt {rvint}
 Rvsum_rt        integrator_rt vsum_rt {rvsum}
 XCint_rt        vsum_rt vint_rt sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-Cdet_rt         vsum_rt 0 5p
+Xdet_rt         vsum_rt 0 0 photodetector dark=0
 
 * sample-and-hold
 Xhold_rt        vdd 0 ro_out_rt out_rt vref_rt high sample_hold

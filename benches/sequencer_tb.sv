@@ -243,8 +243,8 @@ module sequencer_tb;
                   sample_rises == 1 && sample_rise - frame_start == 51);
             check(FRAME_PHASES, "sample falls once at cycle 60",
                   sample_falls == 1 && sample_fall - frame_start == 60);
-            check(FRAME_PHASES, "zero rises once at cycle 62",
-                  zero_rises == 1 && zero_rise - frame_start == 62);
+            check(FRAME_PHASES, "zero rises once at cycle 61",
+                  zero_rises == 1 && zero_rise - frame_start == 61);
             check(FRAME_PHASES, "sample_valid rises at cycle 62", edges - frame_start == 62);
 
             held      = out - vref;

@@ -25,11 +25,13 @@ Rpd            pd_drive     power_down     1k
 * ----------------------------------------------------------------------------
 * Bias and OTA input loads
 * ----------------------------------------------------------------------------
+* Each load is the OTA's own bias input device, XMPB of circuits/ota.spice,
+* a diode on ibias.
 Xbias          vdd_bias 0 power_down ibias_int ibias_readout bias
 
-XLint          load_int     load_int       vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLint          load_int     load_int       vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeas_int      load_int     ibias_int      0
-XLreadout      load_readout load_readout   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLreadout      load_readout load_readout   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeas_readout  load_readout ibias_readout  0
 
 * ----------------------------------------------------------------------------

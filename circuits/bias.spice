@@ -14,9 +14,12 @@ XIP    power_down_b power_down   vdd   vdd sky130_fd_pr__pfet_01v8_hvt  W=0.84 L
 * Reference core
 * ----------------------------------------------------------------------------
 * PMOS mirror
-* lvt keeps the K side in saturation at 1.62 V; L=4 for output resistance
-XM3    pbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=4    L=4    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XM4    nbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=4    L=4    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+* lvt keeps the K side in saturation at 1.62 V; L=4 for output resistance.
+* Each side is two halves, drawn ABBA.
+XM3A   pbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XM3B   pbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XM4A   nbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XM4B   nbias        pbias        vdd   vdd sky130_fd_pr__pfet_01v8_lvt  W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * unit diode
 * 1 uA at about 0.1 V overdrive, so the output sinks stay saturated below 0.5 V
@@ -69,12 +72,5 @@ XOI1   ibias_int     nbias       vss   vss sky130_fd_pr__nfet_01v8      W=2    L
 XOI2   ibias_int     nbias       vss   vss sky130_fd_pr__nfet_01v8      W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XOR1   ibias_readout nbias       vss   vss sky130_fd_pr__nfet_01v8      W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XOR2   ibias_readout nbias       vss   vss sky130_fd_pr__nfet_01v8      W=2    L=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire load estimate
-Cwire_pbias  pbias  vss  10f
-Cwire_nbias  nbias  vss  20f
 
 .ends bias

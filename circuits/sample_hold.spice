@@ -63,10 +63,4 @@ XG2pb     phi_top_b d1    g2     vdd sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 n
 XG2in     phi_top phi_top_b vss  vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2ip     phi_top phi_top_b vdd  vdd sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire load estimate
-Cwire_out    out    vss 15f
-
 .ends sample_hold

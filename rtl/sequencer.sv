@@ -21,7 +21,11 @@ module sequencer (
     localparam int unsigned ZERO_FALL    = 50;
     localparam int unsigned SAMPLE_RISE  = 51;
     localparam int unsigned SAMPLE_FALL  = 60;
-    localparam int unsigned ZERO_RISE    = 62;
+    // zero rises three cycles before reset opens, so that the readout's
+    // 250 kohm return has settled in vref, in and vint by then. The hold
+    // keeps nine cycles of tracking, and sample_valid stays at cycle 62.
+    localparam int unsigned ZERO_RISE    = 61;
+    localparam int unsigned VALID_RISE   = 62;
     localparam int unsigned FRAME_LAST   = 63;
     // power_down rises 64 cycles after the last sample_valid; the drain count
     // starts at cycle 64 of the last frame, two cycles after sample_valid.
@@ -162,7 +166,7 @@ module sequencer (
                 reset_integrator <= (count_next >= 6'(SAMPLE_RISE));
                 zero             <= (count_next <  6'(ZERO_FALL)) || (count_next >= 6'(ZERO_RISE));
                 sample           <= (count_next >= 6'(SAMPLE_RISE)) && (count_next < 6'(SAMPLE_FALL));
-                sample_valid     <= (count_next >= 6'(ZERO_RISE));
+                sample_valid     <= (count_next >= 6'(VALID_RISE));
             end else begin
                 reset_integrator <= 1'b1;
                 zero             <= 1'b1;

@@ -94,7 +94,7 @@ module sequencer_sync_tb;
         check({name, ": reset rises at cycle 51"},        reset_rise  - start == 51);
         check({name, ": sample rises at cycle 51"},       sample_rise - start == 51);
         check({name, ": sample falls at cycle 60"},       sample_fall - start == 60);
-        check({name, ": zero rises at cycle 62"},         zero_rise   - start == 62);
+        check({name, ": zero rises at cycle 61"},         zero_rise   - start == 61);
         check({name, ": sample_valid rises at cycle 62"}, valid_rise  - start == 62);
         check({name, ": drain of 64 cycles"},             power_down_rise - valid_rise == 64);
     endtask

@@ -246,6 +246,85 @@ def test_wakeup_refuses_a_short_frame(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Lag bench
+# ----------------------------------------------------------------------------
+def lag_run(folder, held, vref_levels=(0.0,) * 4, settling=(0.0,) * 4, vint_offsets=(0.0,) * 4):
+    """Four frames. From 2 us before the start of frame k to 1 us after,
+    vref takes 0.45 V + vref_levels[k], in - vref takes settling[k] and
+    vint - in takes vint_offsets[k]. in also jumps by 3 mV at each start,
+    as the edge of reset_integrator kicks it."""
+    columns, starts = channel_run(RELEASE, len(held), held, step=0.01 * US)
+    time = columns["time"]
+    vref = np.full_like(time, 0.45)
+    vin = np.full_like(time, 0.45)
+    vint = np.full_like(time, 0.45)
+    for start, base, level, offset in zip(starts, vref_levels, settling, vint_offsets):
+        window = (time > start - 2 * US) & (time < start + US)
+        vref = np.where(window, 0.45 + base, vref)
+        vin = np.where(window, 0.45 + base + level, vin)
+        vin = np.where((time >= start) & (time < start + US), vin + 3e-3, vin)
+        vint = np.where(window, vin + offset, vint)
+    columns["v(vref)"] = vref
+    columns["v(in)"] = vin
+    columns["v(vint)"] = vint
+    write_table(folder / "lag.dat", columns)
+    return columns
+
+
+def test_lag_known_answers(tmp_path):
+    lag_run(tmp_path, [0.004, 0.001, 0.494, 0.0007], vref_levels=(0.0, 1e-6, 0.0, 41e-6),
+            settling=(1e-3, 2e-3, 5e-3, 2.05e-3), vint_offsets=(9e-6, 3e-6, 7e-6, -2e-6))
+    result = measure.lag(str(tmp_path))
+    assert result["lag_held_reference_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["lag_held_after_mv"] == pytest.approx(0.7, rel=1e-6)
+    assert result["lag_pct"] == pytest.approx(-0.06, rel=1e-6)
+    assert result["lag_in_reference_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert result["lag_in_after_mv"] == pytest.approx(2.05, rel=1e-6)
+    assert result["lag_vref_step_uv"] == pytest.approx(40.0, rel=1e-6)
+    assert result["lag_in_step_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert result["lag_vint_reference_uv"] == pytest.approx(3.0, rel=1e-6)
+    assert result["lag_vint_after_uv"] == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_lag_sign_follows_the_later_frame(tmp_path):
+    lag_run(tmp_path, [0.0, 0.0007, 0.494, 0.001])
+    assert measure.lag(str(tmp_path))["lag_pct"] == pytest.approx(0.06, rel=1e-6)
+
+
+def test_lag_with_three_frames_fails(tmp_path):
+    lag_run(tmp_path, [0.0, 0.001, 0.494])
+    with pytest.raises(measure.MeasureError):
+        measure.lag(str(tmp_path))
+
+
+def test_lag_refuses_a_short_frame(tmp_path):
+    columns = lag_run(tmp_path, [0.0, 0.001, 0.494, 0.001])
+    starts = measure.frame_starts(columns)
+    resets = []
+    for k, start in enumerate(starts):
+        shift = -US if k == 3 else 0.0
+        resets += [start + shift, start + shift + 51 * US]
+    columns["v(reset_integrator)"] = logic(columns["time"], resets, True)
+    write_table(tmp_path / "lag.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.lag(str(tmp_path))
+
+
+def test_lag_missing_vint_fails(tmp_path):
+    columns = lag_run(tmp_path, [0.0, 0.001, 0.494, 0.001])
+    del columns["v(vint)"]
+    write_table(tmp_path / "lag.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.lag(str(tmp_path))
+
+
+def test_lag_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled.dat"), tmp_path / "lag.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.lag(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
 # Supply benches with the routed sequencer
 # ----------------------------------------------------------------------------
 def power_down_run(supply, run_edges=(), stop=30 * US, step=0.01 * US):
@@ -324,7 +403,7 @@ def active_run(frame_edges=None, supply=None, step=0.01 * US):
         "v(run)": logic(time, [ACTIVE_RUN], False),
         "v(power_down)": logic(time, [RELEASE], True),
         "v(reset_integrator)": logic(time, at("reset_integrator", (0, 51)), True),
-        "v(zero)": logic(time, at("zero", (50, 62)), True),
+        "v(zero)": logic(time, at("zero", (50, 61)), True),
         "v(sample)": logic(time, at("sample", (51, 60)), False),
         "v(sample_valid)": logic(time, at("sample_valid", (62, 64)), False),
     }
@@ -354,8 +433,8 @@ def test_active_mean_is_over_the_frame_alone(tmp_path):
 
 
 @pytest.mark.parametrize("name, cycles", [
-    ("zero", (49, 62)),
-    ("zero", (50, 63)),
+    ("zero", (49, 61)),
+    ("zero", (50, 62)),
     ("sample", (51, 59)),
     ("sample_valid", (61, 64)),
     ("reset_integrator", (0, 52)),
@@ -541,6 +620,98 @@ def test_startup_bias_that_never_starts_scores_full_error(tmp_path):
     result = measure.startup(str(tmp_path))
     assert result["settle_error_pct"] == 100.0
     assert result["ibias_int_ua"] == pytest.approx(7e-6)
+
+
+# ----------------------------------------------------------------------------
+# Hold bench
+# ----------------------------------------------------------------------------
+HOLD_STEP = 0.12           # V, ro_out level step of benches/hold.spice
+
+
+def hold_run(folder, held, tracking=0.05, samples=6, step=0.01 * US):
+    """Samples as benches/hold.spice makes them: ro_out steps to level k at
+    2 + 15k us and back to vref 11 us later, sample is high from 3 + 15k to
+    12 + 15k us, out - vref sits at level + tracking while sample is high
+    and at held[k] from the fall."""
+    time = np.arange(0.0, 92 * US, step)
+    level = np.zeros_like(time)
+    out = np.full_like(time, 0.9)
+    edges = []
+    for k in range(samples):
+        start = 2 * US + 15 * US * k
+        level = np.where((time >= start) & (time < start + 11 * US), HOLD_STEP * k, level)
+        out = np.where((time >= start + US) & (time < start + 10 * US), 0.45 + HOLD_STEP * k + tracking, out)
+        out = np.where(time >= start + 10 * US, 0.45 + held[k], out)
+        edges += [start + US, start + 10 * US]
+    columns = {
+        "time": time,
+        "v(out)": out,
+        "v(vref)": np.full_like(time, 0.45),
+        "v(sample)": logic(time, edges, False),
+        "v(ro_out_source)": 0.45 + level,
+        "v(vref_source)": np.full_like(time, 0.45),
+    }
+    write_table(folder / "hold.dat", columns)
+    return columns
+
+
+def test_hold_known_answers(tmp_path):
+    held = [0.001 + HOLD_STEP * k for k in range(6)]
+    held[2] += 0.0025                      # 0.5 % of the 0.5 V full scale
+    hold_run(tmp_path, held)
+    result = measure.hold(str(tmp_path))
+    assert result["inl_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert result["gain"] == pytest.approx(1.0, rel=1e-6)
+    assert result["held_1_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["held_3_mv"] == pytest.approx(243.5, rel=1e-6)
+    assert result["held_6_mv"] == pytest.approx(601.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("bumps", [(0.002, -0.003), (-0.003, 0.002)])
+def test_hold_takes_worst_deviation(tmp_path, bumps):
+    held = [HOLD_STEP * k for k in range(6)]
+    held[1] += bumps[0]
+    held[3] += bumps[1]
+    hold_run(tmp_path, held)
+    assert measure.hold(str(tmp_path))["inl_pct"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_hold_reads_after_the_falling_edge(tmp_path):
+    # Read 3.5 us after the rise, the tracking values would give a gain of
+    # one and no deviation.
+    held = [0.5 * HOLD_STEP * k for k in range(6)]
+    hold_run(tmp_path, held, tracking=0.0)
+    with pytest.raises(measure.MeasureError, match="times ro_out"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_refuses_a_hold_that_does_not_track(tmp_path):
+    # A top switch that never closes holds one value, which is a straight line.
+    hold_run(tmp_path, [0.3 + 1e-4 * k for k in range(6)], tracking=-0.15)
+    with pytest.raises(measure.MeasureError, match="times ro_out"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_with_five_samples_fails(tmp_path):
+    hold_run(tmp_path, [HOLD_STEP * k for k in range(6)], samples=5)
+    with pytest.raises(measure.MeasureError, match="5 falls"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_missing_source_fails(tmp_path):
+    columns = hold_run(tmp_path, [HOLD_STEP * k for k in range(6)])
+    del columns["v(ro_out_source)"]
+    write_table(tmp_path / "hold.dat", columns)
+    with pytest.raises(measure.MeasureError, match="ro_out_source"):
+        measure.hold(str(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["hold_cut_short.dat", "garbled.dat"])
+def test_hold_broken_run_fails(tmp_path, case):
+    # hold_cut_short.dat ends at 89 us, before the read of the last sample.
+    shutil.copy(os.path.join(CASES, case), tmp_path / "hold.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.hold(str(tmp_path))
 
 
 # ----------------------------------------------------------------------------
