@@ -3,6 +3,8 @@ Bias start-up, power-down and wake
 * startup.spice  Bias start-up and wake testbench
 * ============================================================================
 
+.include circuits/ota.spice
+
 .param tramp  = 1e-6
 .param tstart = 1u
 .param tsleep = {tstart + tramp + 25u}
@@ -23,15 +25,19 @@ Vpd            pd_drive     0              PWL(0 0 {tsleep} 0 {tsleep + 5n} {vdd
 Rpd            pd_drive     power_down     1k
 
 * ----------------------------------------------------------------------------
-* Bias and OTA input loads
+* Bias and OTA loads
 * ----------------------------------------------------------------------------
-* Each load is the OTA's own bias input device, XMPB of circuits/ota.spice,
-* a diode on ibias.
+* Each load is a whole OTA of circuits/ota.spice as a follower of vref, so
+* each bias line carries the OTA's diode, its three mirror gates and its
+* power-down switch, as in the channel.
 Xbias          vdd_bias 0 power_down ibias_int ibias_readout bias
 
-XLint          load_int     load_int       vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vvref          vref_source  0              0.45
+Rvref          vref_source  vref           1k
+
+Xota_int       vdd 0 vref out_int out_int load_int power_down ota
 Vmeas_int      load_int     ibias_int      0
-XLreadout      load_readout load_readout   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xota_readout   vdd 0 vref out_readout out_readout load_readout power_down ota
 Vmeas_readout  load_readout ibias_readout  0
 
 * ----------------------------------------------------------------------------
@@ -59,18 +65,18 @@ meas tran twake when v(power_down)=$&vhalf fall=1
 * settled bias supply, last 1 us
 meas tran ibias_end avg i(Vmeas_bias) from=$&tsettle to=$&tend
 
-* power-down supply, last 10 us
+* bias supply powered down, last 10 us
 * The window stops 10 ns short of the wake edge, whose gate charge would
 * otherwise outweigh the leakage.
 let tpd_from = twake - 10.01u
 let tpd_to   = twake - 10n
-meas tran idd_pd avg i(Vdd) from=$&tpd_from to=$&tpd_to
+meas tran idd_pd avg i(Vmeas_bias) from=$&tpd_from to=$&tpd_to
 
 * figures
 let ramp_end_us    = ramp_end * 1e6
 let wake_us        = twake * 1e6
 let idd_bias_ua    = ibias_end * 1e6
-let bias_idd_pd_na = -idd_pd * 1e9
+let bias_idd_pd_na = idd_pd * 1e9
 echo "ramp_end_us = $&ramp_end_us"
 echo "wake_us = $&wake_us"
 echo "idd_bias_ua = $&idd_bias_ua"

@@ -282,10 +282,14 @@ phases of one frame are given in the table below.
        ro_out.
    * - 60
      - sample falls. The top switch opens, which is the hold instant.
+   * - 61
+     - zero rises. The readout ends its transfer and returns to track.
    * - 62
-     - zero rises and sample_valid rises.
+     - sample_valid rises.
+   * - 63
+     - out - vref is read by the testbenches.
    * - 64
-     - Cycle 0 of the next frame.
+     - Cycle 0 of the next frame. sample_valid falls.
 
 When run falls, the current frame is completed, and power_down rises 64
 cycles after the last sample_valid so that the ADC has a whole frame to

@@ -334,8 +334,9 @@ and wakeup waveforms. The cases found and their coverage are listed below.
      - minor
      - The README and datasheet give each figure with signoff's own status
        word, met or met on the schematic, and name the netlist it came
-       from. The channel rows stay on the schematic while the bias and the
-       sample-and-hold are schematics.
+       from. With the sample-and-hold and the bias drawn, every channel
+       row is judged on the extracted netlists of all four blocks and
+       printed as met.
      - README section 1 and the datasheet's tables.
    * - L-6
      - The drawn integrator ran a track for every net along each row, so
@@ -359,9 +360,21 @@ and wakeup waveforms. The cases found and their coverage are listed below.
        readout returns to track two cycles before the integrator's reset
        opens.
      - minor
-     - Open. Neither the retiming nor the lag bench is built yet, and no
-       row of the specification bounds the lag.
-     - None yet.
+     - The lag bench showed the path. After a 10 nA frame the readout's c
+       node (with Ccomp) returns from about 0.89 V to vref through
+       250 kohm, with a time constant of about 0.63 us at slow, and was
+       still 24 mV high when reset opened. Its current lifted vref by
+       45 uV through the 1 kohm source and pulled x by 0.7 mV, which Csa
+       carried to vint and in, so in stood about 69 uV above its settled
+       level. zero now rises at cycle 61 instead of 62, so the return has
+       three cycles before reset opens, and every other edge stays
+       (sample_valid keeps cycle 62). Moving sample's fall to cycle 59
+       as well was tried and rejected, because eight cycles of tracking
+       left 65 uV of the previous frame on the hold (doc/failures.rst).
+       LAG_RESULTS
+     - ``make lag`` (``lag/lag.toml``, ``benches/lag.spice``), outside CI;
+       the sequencer bench and the active run check zero's rise at cycle
+       61; ``tests/test_measure.py`` (``test_lag_*``).
 
 6 Fourth Review of the Plan (R4)
 --------------------------------

@@ -437,3 +437,52 @@ bench on the layout as it then stood, not kept as runs.
        so power_down rose once before the release.
      - Only a rise after the release is refused, with a test of the rise
        under reset.
+
+5 Drawn Sample-and-Hold and Bias, and Frame Timing
+--------------------------------------------------
+
+These failures were met while ``layout/sample_hold.tcl`` and
+``layout/bias.tcl`` were drawn and while the frame-to-frame lag (review
+finding L-7) was removed. The lag figures come from runs of the lag bench
+(``benches/lag.spice``) with every block extracted, made while the timing
+was chosen and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - sample_hold layout
+     - Trimming the metal1 of each switch strip to its via end, to cut the
+       coupling from out to top_in, broke the metal1 spacing and area
+       rules and left top_in open in LVS.
+     - The 1 um switches are too short for a trimmed strip and a via at
+       each end, as the OTA draws them.
+     - Full strips kept. out couples 0.49 fF to top_in, which the hold
+       sees as a fixed share of its own swing.
+   * - ``hold``
+     - With steps of up to 10 ns the bench read an INL of 0.0093% at tt,
+       against 0.0057 to 0.0067% with steps of 5, 2 and 1 ns.
+     - The switch edges and their charge were not resolved.
+     - Steps of 2 ns at most, about 20 s of analysis a corner.
+   * - ``lag``
+     - The first lag measurement read in - vref as 3.13 mV instead of
+       0.21 mV in the reference frame.
+     - It read in and vint at the half-supply crossing of
+       reset_integrator, and the edge itself kicks in by about 3.7 mV
+       within 0.1 ns.
+     - in and vint are read 20 ns ahead of that crossing, and the test
+       plants such a kick. The first test had used a 50 ns grid, which
+       interpolated across the kick, and now uses 10 ns.
+   * - frame timing
+     - Moving the fall of sample to cycle 59 and the rise of zero to cycle
+       60 turned the lag positive, +0.0148% of full scale at slow and
+       +0.0032% at tt.
+     - With eight cycles of tracking the hold kept 65 uV of the previous
+       frame's 439 mV (25 uV with nine cycles).
+     - sample still falls at cycle 60 and zero now rises at cycle 61. The
+       lag is then -0.0041% at slow, -0.0038% at tt and -0.0012% at fast
+       (design review, L-7).
