@@ -2,13 +2,13 @@
 # Makefile  Build, channel runs and sign-off of the column front end
 # ============================================================================
 SIGNOFF_CONFIG := signoff/frontend.toml
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := transfer wakeup noise stability offset startup
 PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout layout-plot channel lag edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow sequencer-cells layout layout-plot channel lag edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -25,12 +25,21 @@ rtl: build/rtl/sequencer.vvp
 # ----------------------------------------------------------------------------
 # Routed sequencer, stock flow
 # ----------------------------------------------------------------------------
-FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+FLOW_SOURCES := rtl/sequencer.sv $(filter-out flow/cells.sh,$(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl flow/*.py))
 
 build/flow/sequencer.cdl: $(FLOW_SOURCES)
 	flow/run.sh
 
-flow: build/flow/sequencer.cdl
+# The kit cells of the routed netlist, which the channel's configuration
+# lists so that they are simulated from their extracted layouts. signoff
+# compares the committed list with this one; sequencer-cells renews it.
+build/flow/sequencer.cells.toml: build/flow/sequencer.cdl flow/cells.sh
+	flow/cells.sh $< > $@
+
+sequencer-cells: build/flow/sequencer.cells.toml
+	cp $< signoff/sequencer.cells.toml
+
+flow: build/flow/sequencer.cdl build/flow/sequencer.cells.toml
 
 # ----------------------------------------------------------------------------
 # Drawn blocks
@@ -203,7 +212,7 @@ signoff: rtl layout
 	    || { echo "signoff $$name: no PASS or OPEN verdict"; exit 1; }; \
 	done
 
-build/signoff-frontend.log: build/flow/sequencer.cdl
+build/signoff-frontend.log: build/flow/sequencer.cdl build/flow/sequencer.cells.toml
 
 build/signoff-%.log: FORCE
 	@echo "signoff run signoff/$*.toml started"
