@@ -31,6 +31,10 @@ TRACK = 9 * CYCLE              # sample high
 TRANSFER = 11 * CYCLE          # zero low
 HOLD_READ = 3.5 * CYCLE        # sample fall to the read in cycle 63.5
 EDGE = 5e-9
+# A phase edge kicks vref and the switched nodes within nanoseconds, and
+# that kick belongs to the next stage, so the levels before an edge are
+# read this far ahead of its half-supply crossing.
+EDGE_LEAD = 20e-9
 VREF = 0.45
 FULL_SCALE_CURRENT = 10e-9
 
@@ -114,18 +118,20 @@ def integrator_levels(table, supply, currents, dark):
 
 
 def readout_levels(table, supply, count):
-    """vint - vsum when zero falls against ro_out - vref when sample falls."""
+    """vint - vsum just before zero falls against ro_out - vref just before
+    sample falls."""
     freezes = edges(table, "v(zero)", "fall", supply / 2, count)
     holds = edges(table, "v(sample)", "fall", supply / 2, count)
-    inputs = [difference(table, "v(vint)", "v(vsum)", instant) for instant in freezes]
-    outputs = [difference(table, "v(ro_out)", "v(vref)", instant) for instant in holds]
+    inputs = [difference(table, "v(vint)", "v(vsum)", instant - EDGE_LEAD) for instant in freezes]
+    outputs = [difference(table, "v(ro_out)", "v(vref)", instant - EDGE_LEAD) for instant in holds]
     return inputs, outputs
 
 
 def hold_levels(table, supply, count):
-    """ro_out - vref when sample falls against out - vref 3.5 us later."""
+    """ro_out - vref just before sample falls against out - vref 3.5 us
+    later."""
     holds = edges(table, "v(sample)", "fall", supply / 2, count)
-    inputs = [difference(table, "v(ro_out)", "v(vref)", instant) for instant in holds]
+    inputs = [difference(table, "v(ro_out)", "v(vref)", instant - EDGE_LEAD) for instant in holds]
     outputs = [difference(table, "v(out)", "v(vref)", instant + HOLD_READ) for instant in holds]
     return inputs, outputs
 

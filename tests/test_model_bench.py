@@ -11,6 +11,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -57,10 +58,10 @@ def integrator_sweep(slopes):
             "v(in)": np.full_like(time, 0.45), "v(vint)": 0.45 + ramp}
 
 
-def readout_sweep(inputs, outputs):
+def readout_sweep(inputs, outputs, step=0.02 * US):
     """vint - vsum holds inputs[k] until zero falls and moves after it;
     ro_out - vref holds outputs[k] until sample falls and moves after it."""
-    time = np.arange(0.0, 26 * US * len(inputs), 0.02 * US)
+    time = np.arange(0.0, 26 * US * len(inputs), step)
     falls = [14 * US + 26 * US * k for k in range(len(inputs))]
     zero = logic(time, [edge for fall in falls for edge in (fall, fall + 12 * US)], True)
     sample = logic(time, [edge for fall in falls for edge in (fall + US, fall + 10 * US)], False)
@@ -75,10 +76,10 @@ def readout_sweep(inputs, outputs):
             "v(vint)": 0.45 + vint, "v(vref)": np.full_like(time, 0.45), "v(ro_out)": 0.45 + ro_out}
 
 
-def hold_sweep(inputs, outputs):
+def hold_sweep(inputs, outputs, step=0.02 * US):
     """ro_out - vref holds inputs[k] while sample is high; out - vref holds
     outputs[k] only from 1 us after the sample falls."""
-    time = np.arange(0.0, 2 * US + 16 * US * len(inputs), 0.02 * US)
+    time = np.arange(0.0, 2 * US + 16 * US * len(inputs), step)
     rises = [2 * US + 16 * US * k for k in range(len(inputs))]
     sample = logic(time, [edge for rise in rises for edge in (rise, rise + 9 * US)], False)
     ro_out = np.zeros_like(time)
@@ -176,12 +177,38 @@ def test_readout_reads_input_at_zero_fall_and_output_at_sample_fall():
     assert read_out == pytest.approx(outputs, abs=1e-9)
 
 
+def test_readout_levels_are_read_ahead_of_the_kicks_of_their_edges():
+    inputs = [0.0, 0.1, 0.2, 0.3, 0.4]
+    outputs = [0.001, 0.101, 0.2, 0.299, 0.398]
+    table = readout_sweep(inputs, outputs, step=2 * NS)
+    time = table["time"]
+    for name, node in (("v(zero)", "v(vsum)"), ("v(sample)", "v(vref)")):
+        for fall in measure.crossings(time, table[name], VDD / 2, "fall"):
+            kick = (time >= fall - 2 * NS) & (time < fall + 10 * NS)
+            table[node] = np.where(kick, table[node] - 1e-3, table[node])
+    read_in, read_out = model.readout_levels(table, VDD, 5)
+    assert read_in == pytest.approx(inputs, abs=1e-9)
+    assert read_out == pytest.approx(outputs, abs=1e-9)
+
+
 def test_hold_reads_three_and_a_half_microseconds_after_sample_falls():
     inputs = [0.0, 0.15, 0.3, 0.45, 0.6]
     outputs = [-0.0001, 0.1499, 0.3, 0.4502, 0.6003]
     read_in, read_out = model.hold_levels(hold_sweep(inputs, outputs), VDD, 5)
     assert read_in == pytest.approx(inputs, abs=1e-9)
     assert read_out == pytest.approx(outputs, abs=1e-9)
+
+
+def test_hold_input_is_read_ahead_of_the_kick_of_the_sample_edge():
+    inputs = [0.0, 0.15, 0.3, 0.45, 0.6]
+    table = hold_sweep(inputs, inputs, step=2 * NS)
+    time = table["time"]
+    falls = measure.crossings(time, table["v(sample)"], VDD / 2, "fall")
+    for fall in falls:
+        kick = (time >= fall - 2 * NS) & (time < fall + 10 * NS)
+        table["v(vref)"] = np.where(kick, table["v(vref)"] - 1e-3, table["v(vref)"])
+    read_in, _ = model.hold_levels(table, VDD, 5)
+    assert read_in == pytest.approx(inputs, abs=1e-9)
 
 
 def test_hold_sweep_with_a_missing_column_fails():
