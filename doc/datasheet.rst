@@ -124,17 +124,18 @@ conditions of every bench.
 Every row of the specification is given below with its limit and its
 figure at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
 -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come
-from the CI run of commit 2043061 (``.ci/run`` on a clean clone, which runs
-``make test``). In the Netlist column, extracted means the channel with the
-integrator and the readout from their extracted layouts (capacitance only)
-and the bias and the sample-and-hold from their schematics with estimated
-wire loads, and the sequencer co-simulated in Icarus. Routed means the same
-channel with the routed sequencer on the kit's cells on its supply. Block
-means the drawn block alone, extracted, and model means the real-number
-model with parameters from block runs at that corner. signoff prints every
-channel row as met on the schematic, because the bias and the
-sample-and-hold are still schematics, and the block rows as met. An empty
-cell is a corner that the row does not name.
+from the CI run of commit 7a2168f (``.ci/run`` on a clean clone, which runs
+``make test``). In the Netlist column, extracted means the channel with all
+four analog blocks from their extracted layouts (capacitance only) and the
+sequencer co-simulated in Icarus. Routed means the same channel with the
+routed sequencer on the kit's cells on its supply, each cell extracted from
+the kit's layout. Block means the drawn block alone, extracted (the bias
+with two OTAs of circuits/ota.spice as its loads, in the same bench as the
+channel's bias row), and model means the real-number model with parameters
+from block runs at that corner. signoff prints every row as met. The wiring
+between the blocks is still estimated in circuits/channel.spice, because no
+top cell of the column is drawn. An empty cell is a corner that the row
+does not name.
 
 .. list-table::
    :header-rows: 1
@@ -155,27 +156,27 @@ cell is a corner that the row does not name.
    * - Transimpedance, every corner (Mohm)
      - 42 to 59
      - 49.41
-     - 43.89
+     - 43.91
      - 55.99
      - extracted
    * - Integral nonlinearity, endpoint line (% of span)
      - at most 1
-     - 0.010
-     - 0.012
-     - 0.011
+     - 0.013
+     - 0.018
+     - 0.013
      - extracted
    * - Input node movement, 0 to 10 nA (uV)
      - at most 1000
-     - 446
-     - 510
-     - 401
+     - 445
+     - 509
+     - 399
      - extracted
    * - Zero-input output, mean less 3 sigma of 20 mismatch samples (% of
        full scale)
      - -2 to 2
-     - -0.038
-     - -0.034
-     - -0.029
+     - -0.032
+     - -0.026
+     - -0.027
      - extracted
    * - Power-down release to integration start (us)
      - at most 5
@@ -185,13 +186,13 @@ cell is a corner that the row does not name.
      - extracted
    * - First sample after wake against steady state, 10 nA (%)
      - at most 1
-     - 0.030
-     - 0.050
-     - 0.013
+     - 0.0008
+     - 0.0025
+     - 0.0018
      - extracted
    * - Supply current, active, routed sequencer included (uA)
      - at most 100
-     - 40.6
+     - 41.1
      -
      -
      - routed
@@ -199,7 +200,7 @@ cell is a corner that the row does not name.
      - at most 100
      -
      -
-     - 11.1
+     - 11.0
      - routed
    * - Integrator OTA phase margin in the channel, worst phase (deg)
      - at least 55
@@ -216,7 +217,7 @@ cell is a corner that the row does not name.
    * - Readout OTA phase margin in the channel, worst phase (deg)
      - at least 55
      - 79.8
-     - 86.4
+     - 86.3
      - 73.0
      - extracted
    * - Readout OTA phase margin, drawn block alone (deg)
@@ -225,23 +226,30 @@ cell is a corner that the row does not name.
      - 86.1
      - 75.1
      - block
-   * - Bias settling after supply ramp and wake (%)
+   * - Sample-and-hold nonlinearity over the ro_out range, drawn block
+       alone (% of full scale)
      - at most 1
-     - 2.2e-14
-     - 1.3e-14
-     - 7.6e-11
-     - schematic
+     - 0.0054
+     - 0.0119
+     - 0.0068
+     - block
+   * - Bias settling after supply ramp and wake, worst of both ramps (%)
+     - at most 1
+     - 2.5e-10
+     - 4.0e-7
+     - 3.5e-9
+     - block
    * - Input-referred noise, estimate from .noise (pA rms)
      - at most 20, stretch
-     - 13.3
+     - 13.2
      - 12.2
-     - 14.2
+     - 14.1
      - extracted
    * - Model transfer gain against the transistors (%)
      - at most 2
-     - 0.076
-     - 0.093
-     - 0.037
+     - 0.082
+     - 0.134
+     - 0.066
      - model
    * - Model transimpedance, typical (Mohm)
      - 48.5 to 51.5
@@ -305,7 +313,7 @@ the release of power_down (the specification's wake row), integration starts
 exactly 4 cycles later. From the rising edge of run, power_down falls on the
 second or third rising edge of clk, since run passes a two-flop
 synchronizer, so integration starts 6 to 7 us after run rises. The first
-sample after wake-up is within 0.050% of a steady-state sample at
+sample after wake-up is within 0.0025% of a steady-state sample at
 10 nA (section 4). Inside the sequencer the clock stops at the edge that
 raises power_down and starts again when run rises. The routed netlist on
 transistors gives the same delays: in the active run at tt, with run rising
@@ -319,6 +327,39 @@ that run, averaged over each clock cycle.
 
 .. image:: figures/wakeup.png
    :width: 70%
+
+5.2 Frame-to-Frame Lag
+~~~~~~~~~~~~~~~~~~~~~~
+
+When zero rises the readout returns to track, and its c node, which held
+ro_out through the transfer, falls back to vref through 250 kohm with a
+time constant of about 0.6 us. Its current pulls vref through the source
+impedance and x through the readout loop, and Csa carries that into vint
+and in. Any part of it still settling when the integrator's reset opens is
+frozen on Cint and multiplied by Cdet/Cint, so a frame depends slightly on
+the one before. zero therefore rises at cycle 61, three cycles before the
+reset opens. The lag bench (``make lag``) gives the held output of a 0 nA
+frame after a 10 nA frame less that of a 0 nA frame after a 0 nA frame, on
+the extracted channel with the co-simulated sequencer. The table below
+gives it on commit 7a2168f, and with the sequencer of commit d461358, in
+which zero rose at cycle 62, on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Lag (% of full scale)
+     - tt
+     - slow
+     - fast
+   * - zero rising at cycle 62
+     - -0.0326
+     - -0.0479
+     - -0.0175
+   * - zero rising at cycle 61
+     - -0.0038
+     - -0.0041
+     - -0.0012
 
 6 Column ADC Interface
 ----------------------
@@ -370,21 +411,21 @@ are given in the table below.
      - slow
      - fast
    * - Reset release, cycle 0
-     - 10.3
-     - 9.40
+     - 10.2
+     - 9.38
      - 11.0
    * - End of integration, cycle 50
-     - 8.26
-     - 7.63
-     - 8.77
+     - 8.24
+     - 7.62
+     - 8.74
    * - Top switch opening, cycle 60
+     - 1.59
      - 1.61
-     - 1.62
-     - 1.58
+     - 1.57
    * - Total
-     - 13.3
+     - 13.2
      - 12.2
-     - 14.2
+     - 14.1
 
 9 Real-Number Model
 -------------------
@@ -413,10 +454,13 @@ The model bench (``model``) makes the parameters at each sign-off corner
 from block runs of the drawn and extracted integrator (loaded by the
 readout, 0 to 12 nA in five levels with the corner's dark current), the
 drawn and extracted readout (six levels from 0 to 0.7 V, loaded by the
-sample-and-hold and Cadc), the sample-and-hold (six levels), and the bias
-with two OTA loads from the OTA's schematic (wake delay and time
-constant), since the extraction of the drawn blocks holds no OTA cell of
-its own. It writes them to a text file, runs the
+sample-and-hold and Cadc), the drawn and extracted sample-and-hold (six
+levels), and the drawn and extracted bias with two OTA loads from the
+OTA's schematic (wake delay and time constant), since the extraction of
+the drawn blocks holds no OTA cell of its own. Each stage level is read
+20 ns ahead of the phase edge that ends it, because the edge itself kicks
+vref and the switched nodes within nanoseconds, and that kick belongs to
+the next stage. It writes them to a text file, runs the
 model in Icarus under the sequencer at 0 and 10 nA, and compares its
 transimpedance with that of the channel on transistors, which the same
 bench runs at 0 and 10 nA. The table below gives the agreement.
@@ -431,32 +475,32 @@ bench runs at 0 and 10 nA. The table below gives the agreement.
      - fast
    * - Model transimpedance (Mohm)
      - 49.46
-     - 43.95
-     - 56.02
+     - 43.97
+     - 56.03
    * - Transistor transimpedance, same bench (Mohm)
      - 49.42
      - 43.91
      - 56.00
    * - Gain error (%, limit 2)
-     - 0.076
-     - 0.093
-     - 0.037
+     - 0.082
+     - 0.134
+     - 0.066
    * - Integrator offset (mV)
      - 0.089
-     - 0.048
-     - 0.198
+     - 0.047
+     - 0.197
    * - Readout offset (mV)
-     - 0.164
-     - 0.093
-     - 0.215
+     - -0.062
+     - -0.112
+     - -0.036
    * - Hold pedestal (mV)
-     - -0.116
-     - 0.017
-     - -0.073
+     - 0.008
+     - 0.052
+     - -0.068
    * - Wake delay and time constant (ns)
-     - 134 and 46
-     - 290 and 47
-     - 87 and 21
+     - 203 and 45
+     - 396 and 44
+     - 130 and 24
 
 The model is compiled with the sequencer's sources and takes its parameter
 file from a plusarg::
@@ -470,18 +514,19 @@ constant current over one integration. The model stops on a parameter file
 with a missing or unknown entry, fewer than five levels in a table, or
 levels out of order. ``make linearity`` runs the 64-level record and 50
 wake-up cycles on the model, outside CI. Run on the sources of commit
-2043061 with the parameters of its own model bench run at tt, it gave an
-endpoint nonlinearity of 0.0053% over 64 levels, against 0.0101% for the
-transistors' six levels in the transfer run beside it (integrator and
-readout extracted), and in every one of the 50 wake-up cycles integration
-started 4.00 us after the release with a first frame equal to the third.
+7a2168f with the parameters of its own model bench run at tt, it gave an
+endpoint nonlinearity of 0.0132% over 64 levels, against 0.0128% for the
+transistors' six levels in the transfer run beside it (four blocks
+extracted), and in every one of the 50 wake-up cycles integration started
+4.00 us after the release with a first frame equal to the third.
 
 The wake term from the bias run is negligible, because the bias settles in
 well under a microsecond against the 4 us before integration starts. The
 transistors' first frame after wake differs from steady state by a few
-hundredths of a percent (section 4), an amount that moved by 0.015% when
-the largest simulation step was changed, and the model does not reproduce
-it.
+thousandths of a percent (section 4), and the model does not reproduce
+it. Before zero was moved to cycle 61 (section 5.2) that difference was
+0.030% at tt, close to the lag at that timing, because the third frame
+follows a 10 nA frame and the first does not.
 
 10 Sequencer
 ------------
@@ -532,7 +577,7 @@ the sign-off corners).
      - 795.3 and 799.3
      - at least 0
    * - Hold slack, slow and fast (ns)
-     - 0.448 and 0.170
+     - 0.349 and 0.139
      - at least 0
    * - Sequencer bench failures
      - 0
@@ -566,16 +611,18 @@ given in section 5.1.
 11 Drawn Blocks
 ---------------
 
-The integrator and the readout are drawn, each by one Magic Tcl script from
-the kit's device generators, and both place one OTA cell drawn once by
-layout/ota.tcl. Shared drawing primitives and the column constants are in
-layout/draw.tcl. Both blocks are 120 um wide and carry vss, vdd, vref,
+Every analog block is drawn, each by one Magic Tcl script from the kit's
+device generators. The integrator and the readout both place one OTA cell
+drawn once by layout/ota.tcl. Shared drawing primitives and the column
+constants are in layout/draw.tcl. The three column blocks (integrator,
+readout and sample-and-hold) are 120 um wide and carry vss, vdd, vref,
 power_down and their phase line as metal3 lines across the whole width, in
 fixed slots along the bottom edge (vss at 1.2 um, vdd 3.4, vref 5.1,
 power_down 6.3, reset_integrator 7.5, zero 8.7 and sample 9.9 um), so the
 blocks stack into one column and columns abut side by side. The per-column
-nets (in, in_sense, vint, vsum, ibias, x, x_sense, ro_out) leave through
-the top and bottom edges only.
+nets (in, in_sense, vint, vsum, ibias, x, x_sense, ro_out, out) leave
+through the top and bottom edges only. The bias sits outside the column,
+as the block that an array of columns shares.
 
 The OTA cell (71.1 by 49.0 um) holds the input pair as four 12.5 um units a
 side in a common-centroid ABBA/BAAB array with dummies at the row ends, in
@@ -595,47 +642,97 @@ both top-plate straps in a shielded channel between the rows, and the
 switches, the two poly resistors (as 20 and 10 series segments), Ccomp and
 the phase logic in a column at the right.
 
+The sample-and-hold (120 by 38 um) holds Ch as two 1 pF MIM units at the
+left, drawn as mirror images with their top-plate strips facing each other
+and their bottom plates joined on metal3. out runs on metal4 along the top
+edge and drops straight onto the upper ends of the top transmission gate
+and its half-size dummies, which stand beside their switches in the same
+tap rings with the same orientation. The gates are contacted from below,
+so the phase lines stay under the devices and never run beside out. The
+200 kohm series resistor stands as ten 20 um segments over the point where
+ro_out enters from the readout below (x = 75.39 um), and the phase logic
+fills the right.
+
+The bias (81.7 by 27.7 um) places its NMOS devices in one row, D XOI1 XOR1
+XM2A XM1 XM2B XOR2 XOI2 D, so that the K = 2 pair and both pairs of output
+sinks share the centre of the unit diode XM1. Each side of the PMOS mirror
+is two halves, drawn XM3A XM4A XM4B XM3B between dummies, followed by the
+power-down clamp, the inverter and the stacked pull-ups of the start-up.
+The degeneration resistor is six res_high_po_0p69 segments of 73 um in one
+row under the NMOS row, of which the outer two are dummies with both ends
+on vss. A p-tap ring surrounds the NMOS row and the resistor, and an n-tap
+ring the PMOS row.
+
 .. image:: figures/integrator_layout.png
    :width: 90%
 
 .. image:: figures/readout_layout.png
    :width: 90%
 
-The table below gives the sign-off of each drawn block alone from the CI run of commit 2043061.
-Antenna and density rules were not run.
+.. image:: figures/sample_hold_layout.png
+   :width: 90%
+
+.. image:: figures/bias_layout.png
+   :width: 70%
+
+The table below gives the sign-off of each drawn block alone from the CI
+run of commit 7a2168f. Antenna and density rules were not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 18 18 18 18
 
    * - Figure
      - integrator
      - readout
-     - Limit
+     - sample_hold
+     - bias
    * - DRC errors
+     - 0
      - 0
      - 0
      - 0
    * - LVS
      - match, 35 devices
      - match, 95 devices
-     - match
+     - match, 30 devices
+     - match, 24 devices
    * - Area (um2)
      - 7,200
      - 13,920
-     -
+     - 4,560
+     - 2,265
    * - Extracted wiring capacitance (fF)
      - 475
      - 929
-     -
-   * - OTA phase margin, tt, slow and fast (deg)
-     - 86.2, 86.4, 85.7
-     - 80.0, 86.1, 75.1
-     - at least 55
-   * - Planted layout fault
-     - caught by LVS
-     - caught by LVS
-     - caught
+     - 194
+     - 162
+   * - Row, tt, slow and fast
+     - phase margin 86.2, 86.4, 85.7 deg
+     - phase margin 80.0, 86.1, 75.1 deg
+     - INL 0.0054, 0.0119, 0.0068%
+     - settling 2.5e-10, 4.0e-7, 3.5e-9%
+   * - Limit of the row
+     - at least 55 deg
+     - at least 55 deg
+     - at most 1%
+     - at most 1%
+   * - Planted faults
+     - layout, caught by LVS
+     - layout, caught by LVS
+     - layout, caught by LVS
+     - layout, caught by LVS; start-up open in schematic and layout,
+       caught by the row
+
+The sample-and-hold's row is read by the ``hold`` bench: the drawn block
+alone, fed at six levels from vref to vref + 0.6 V through 32 kohm (the
+readout's output resistance in transfer, from an AC run of the extracted
+readout: 31.8 kohm at tt, 30.0 at slow and 33.5 at fast), with sample from
+a source of 5 ns edges through 1 kohm, high for 9 us as from cycle 51 to
+60, and Cadc of 1 pF. The held value is read 3.5 us after sample falls, as
+at cycle 63.5, against the endpoint line, in percent of the 0.5 V full
+scale. The bias row is read by the ``startup`` bench with two whole OTAs of
+circuits/ota.spice as loads, at supply ramps of 1 and 100 us.
 
 The extracted wiring on the sensitive nets is given below against the
 layout budget of the design, from the netlists that signoff extracted
@@ -669,39 +766,49 @@ layout budget of the design, from the netlists that signoff extracted
    * - vint to vsum (readout)
      - 0.14
      -
+   * - out, total (sample_hold)
+     - 12.9
+     -
+   * - phi_top onto out, phi_top_b onto out (sample_hold)
+     - 0.157, 0.177
+     - under 1
+   * - phi_bot, sample, ro_out onto out (sample_hold)
+     - 0.004, none, none
+     - under 1
+   * - nbias, pbias, total (bias)
+     - 32.7, 23.0
+     -
 
 12 Open Items
 -------------
 
-Two parts of the specification are not built yet and stand in
-signoff/pending: the drawn sample-and-hold and the drawn bias, each with
-its layout script, its configuration and the bench of its locked row. Until
-they are drawn, every channel row is judged with those two blocks from
-their schematics, with junction areas and estimated wire loads, and signoff
-prints the channel rows as met on the schematic.
+One part of the specification is not built yet and stands in
+signoff/pending: the 16-channel array that shares one bias. Its locked file,
+signoff/array.limits.toml, is copied into the project with no configuration
+of its own.
 
 The limitations below are known and do not stand in signoff/pending.
 
-- Frame-to-frame lag (review finding L-7) is not yet measured or retimed.
-  No row of the specification bounds it.
 - The wiring between blocks is still estimated in channel.spice, because
-  no top cell of the column is drawn.
-- With the readout drawn, ro_out dips to 0.420 V at the zero edges at the
-  fast corner (CI run of section 4), below the 0.4355 V of the schematic
-  run in which ``make edge-charge`` bounded the charge lost by the off
-  switches (review finding L-3). That run was not repeated on the drawn
-  readout.
+  no top cell of the column is drawn. In the supply runs the routed
+  sequencer's cells are extracted from the kit's layout, but the wires
+  between them are not.
+- ro_out dips to 0.421 V at the zero edges at the fast corner (CI run of
+  section 4), below the 0.4355 V of the schematic run in which
+  ``make edge-charge`` bounded the charge lost by the off switches (review
+  finding L-3). That run was not repeated on the drawn channel, nor were
+  the crossing runs of doc/crossings.rst, which were made before the
+  readout, the sample-and-hold and the bias were drawn, with the
+  co-simulated sequencer and no mismatch at the crossing corners.
 - The readout's poly resistors are drawn as the generator's 25 um
   segments, and the kit adds about 590 ohm of contact to each, so Ra2 and
   Rc simulate about 2% above 500 and 250 kohm.
 - The model's wake term, from the bias settling time, is negligible, and
   the transistors' first frame after wake differs from steady state by a
-  few hundredths of a percent that the model does not reproduce.
+  few thousandths of a percent that the model does not reproduce.
 - The kit has no Liberty view at the sign-off corners themselves. The flow
   is timed on ss_n40C_1v60 and ff_n40C_1v95, and OpenSTA reports the
   bench's 5 ns input edges on clk, run and rst_n as max-slew violations,
   which no row reads.
-- The crossing runs of doc/crossings.rst were made before the readout was
-  drawn, with the co-simulated sequencer, and mismatch was not run at the
-  crossing corners.
-- The 16-channel array that shares one bias is later work.
+- The frame-to-frame lag (section 5.2) is not bounded by any row, and the
+  lag bench runs outside CI.

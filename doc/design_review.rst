@@ -371,7 +371,11 @@ and wakeup waveforms. The cases found and their coverage are listed below.
        (sample_valid keeps cycle 62). Moving sample's fall to cycle 59
        as well was tried and rejected, because eight cycles of tracking
        left 65 uV of the previous frame on the hold (doc/failures.rst).
-       LAG_RESULTS
+       ``make lag`` gave -0.0326, -0.0479 and -0.0175% of full scale at
+       tt, slow and fast with zero at cycle 62 (the sequencer of commit
+       d461358 on the netlists of commit 7a2168f), and -0.0038, -0.0041 and
+       -0.0012% with zero at cycle 61 (commit 7a2168f), all from the
+       extracted channel.
      - ``make lag`` (``lag/lag.toml``, ``benches/lag.spice``), outside CI;
        the sequencer bench and the active run check zero's rise at cycle
        61; ``tests/test_measure.py`` (``test_lag_*``).
@@ -421,6 +425,8 @@ below.
      - serious
      - A circuit fault in a drawn block patches its schematic and its
        layout script alike, and its [[fault]] entry rebuilds the layout.
-       Both ``readout_csa_short`` entries take that form.
+       Both ``readout_csa_short`` entries and ``bias_startup_open`` take
+       that form.
      - ``readout_csa_short`` and ``readout_csa_short_model`` in
-       ``signoff/frontend.toml``.
+       ``signoff/frontend.toml``; ``bias_startup_open`` in
+       ``signoff/frontend.toml`` and ``signoff/bias.toml``.

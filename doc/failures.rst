@@ -486,3 +486,23 @@ was chosen and not kept.
      - sample still falls at cycle 60 and zero now rises at cycle 61. The
        lag is then -0.0041% at slow, -0.0038% at tt and -0.0012% at fast
        (design review, L-7).
+   * - ``model``
+     - With the sample-and-hold drawn, the model's hold pedestal read
+       -1.05 mV at tt, against -0.116 mV with the schematic hold, while
+       the channel on transistors held 0.18 mV with dark current alone.
+     - The bench read ro_out - vref at the half-supply crossing of
+       sample, where the opening bottom-plate switch had already kicked
+       vref by about 1 mV through its 1 kohm source. The readout's
+       output and input levels were read at their edges the same way.
+     - Each stage level is read 20 ns ahead of its phase edge
+       (``EDGE_LEAD``), with tests that plant such a kick. The pedestal
+       then reads 0.008 mV at tt.
+   * - supply rows
+     - With every analog block drawn, signoff still printed the two
+       supply rows as met on the schematic.
+     - The routed sequencer's kit cells were simulated from the kit's
+       SPICE netlist, with no layout extracted.
+     - The configuration lists those cells (signoff/sequencer.cells.toml,
+       made by flow/cells.sh from the routed netlist) with their kit
+       layouts extracted. The active run took 1138 s instead of 987 s in
+       the CI runs of commits 300856d and fec670c.

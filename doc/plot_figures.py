@@ -65,7 +65,7 @@ def plot_transfer(run, out, linearity):
                    label="model, 64 levels, tt")
 
     upper.set_ylabel("out - vref (mV)")
-    upper.set_title("Held output, integrator and readout extracted")
+    upper.set_title("Held output, four blocks extracted")
     upper.grid(True, alpha=0.3)
     upper.legend(fontsize=8)
     lower.set_xlabel("Photocurrent above dark current (nA)")
@@ -91,7 +91,7 @@ def plot_wakeup(run, out):
                                                   gridspec_kw={"height_ratios": [3, 1, 2]})
     upper.plot(time, held * 1e3, color="black", linewidth=0.8)
     upper.set_ylabel("out - vref (mV)")
-    upper.set_title("Wake-up at 10 nA, tt, integrator and readout extracted")
+    upper.set_title("Wake-up at 10 nA, tt, four blocks extracted")
     upper.grid(True, alpha=0.3)
 
     for name, offset in (("v(power_down)", 2.2), ("v(reset_integrator)", 0.0)):

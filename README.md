@@ -1,6 +1,6 @@
 # Column Front End on SKY130
 
-This is a duty-cycled column front end for a display-feedback imager, built at transistor level on SKY130. It integrates a photodetector current of 0 to 10 nA for 50 us on a 1 pF cap_mim_m3_1 capacitor and delivers a held voltage at 50 Mohm, 0.5 V full scale, to a column ADC. The readout is semi-differential: it samples the integrating capacitor from the OTA output (vint) against the OTA inverting input (vsum), so the integrator offset drops out, and every OTA input is driven during reset. The held output is out - vref, and the ADC converts against vref. A SystemVerilog sequencer, routed by the kit's stock OpenROAD flow, makes the phases from a 1 MHz clock and gates its own clock while the channel is powered down. The integrator and the readout are drawn on one shared OTA cell in a 120 um column. A real-number SystemVerilog model of the channel serves chip-level simulation. The supply is 1.62 to 1.98 V over -20 to 70 C. The datasheet is doc/datasheet.rst.
+This is a duty-cycled column front end for a display-feedback imager, built at transistor level on SKY130. It integrates a photodetector current of 0 to 10 nA for 50 us on a 1 pF cap_mim_m3_1 capacitor and delivers a held voltage at 50 Mohm, 0.5 V full scale, to a column ADC. The readout is semi-differential: it samples the integrating capacitor from the OTA output (vint) against the OTA inverting input (vsum), so the integrator offset drops out, and every OTA input is driven during reset. The held output is out - vref, and the ADC converts against vref. A SystemVerilog sequencer, routed by the kit's stock OpenROAD flow, makes the phases from a 1 MHz clock and gates its own clock while the channel is powered down. Every analog block is drawn from the kit's device generators: the integrator, the readout and the sample-and-hold stack in a 120 um column, the two OTAs are one shared cell, and the bias sits beside the column as the block that a later 16-channel array will share. A real-number SystemVerilog model of the channel serves chip-level simulation. The supply is 1.62 to 1.98 V over -20 to 70 C. The datasheet is doc/datasheet.rst.
 
 ```text
                  vref (0.45 V, 1 kohm)
@@ -14,48 +14,47 @@ This is a duty-cycled column front end for a display-feedback imager, built at t
                  |  bias: beta multiplier,         |                 |            |
                  |  start-up, power-down           |                 |            |
                  +----------------+----------------+                 |            |
- clk 1 MHz ---> sequencer --------+-- power_down, reset_integrator, zero, sample
- run, rst_n     (routed sky130_fd_sc_hd, clock gated in power-down)
-                                  +-- sample_valid (to the ADC)
-```
+ clk 1 MHz ---> sequencer --------+--## 1 Results
 
-## 1 Results
-
-The table below gives every row of the specification at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come from the CI run of commit 2043061 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff run` on `signoff/frontend.toml`, `signoff/integrator.toml` and `signoff/readout.toml`, then the project's tests). In every channel bench the integrator and the readout are simulated from their extracted layouts (capacitance only), and the bias and the sample-and-hold from their schematics with junction areas and estimated wire loads. In the two supply benches the routed sequencer runs on the kit's cells on the channel's supply; elsewhere it acts through d_cosim. The Status column gives signoff's own words: every channel row is "met on the schematic", because two listed blocks are still schematics, and the rows of the drawn blocks alone are "met".
+The table below gives every row of the specification at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come from the CI run of commit 7a2168f (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff run` on the five configurations in signoff/, then the project's tests). In every channel bench all four analog blocks are simulated from their extracted layouts (capacitance only). In the two supply benches the routed sequencer runs on the kit's cells, each extracted from the kit's layout, on the channel's supply; elsewhere it acts through d_cosim. The wiring between the blocks is still estimated in circuits/channel.spice, because no top cell of the column is drawn. The Status column gives signoff's own words.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, typical (Mohm) | 48.5 to 51.5 | 49.41 | | | channel, integrator and readout extracted | met on the schematic |
-| Transimpedance, every corner (Mohm) | 42 to 59 | 49.41 | 43.89 | 55.99 | channel, integrator and readout extracted | met on the schematic |
-| Integral nonlinearity (% of span) | at most 1 | 0.010 | 0.012 | 0.011 | channel, integrator and readout extracted | met on the schematic |
-| Input node movement, 0 to 10 nA (uV) | at most 1000 | 446 | 510 | 401 | channel, integrator and readout extracted | met on the schematic |
-| Zero-input output, mean less 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.038 | -0.034 | -0.029 | channel, integrator and readout extracted | met on the schematic |
-| Wake to integration start (us) | at most 5 | 4.00 | 4.00 | 4.00 | channel, integrator and readout extracted | met on the schematic |
-| First sample after wake against steady state (%) | at most 1 | 0.030 | 0.050 | 0.013 | channel, integrator and readout extracted | met on the schematic |
-| Supply current, active, routed sequencer included (uA) | at most 100 | 40.6 | | | channel and routed sequencer on transistors | met on the schematic |
-| Supply current, powered down, routed sequencer included (nA) | at most 100 | | | 11.1 | channel and routed sequencer on transistors | met on the schematic |
-| Integrator OTA phase margin in the channel, worst phase (deg) | at least 55 | 88.2 | 89.4 | 86.9 | channel, integrator and readout extracted | met on the schematic |
-| Readout OTA phase margin in the channel, worst phase (deg) | at least 55 | 79.8 | 86.4 | 73.0 | channel, integrator and readout extracted | met on the schematic |
-| Bias settling after supply ramp and wake (%) | at most 1 | 2.2e-14 | 1.3e-14 | 7.6e-11 | bias schematic | met on the schematic |
-| Input-referred noise, estimate from .noise (pA rms) | at most 20, stretch | 13.3 | 12.2 | 14.2 | channel, integrator and readout extracted | met on the schematic |
-| Model transfer gain against the transistors (%) | at most 2 | 0.076 | 0.093 | 0.037 | model from block runs, channel | met on the schematic |
-| Model transimpedance, typical (Mohm) | 48.5 to 51.5 | 49.46 | | | model from block runs | met on the schematic |
+| Transimpedance, typical (Mohm) | 48.5 to 51.5 | 49.41 | | | channel, four blocks extracted | met |
+| Transimpedance, every corner (Mohm) | 42 to 59 | 49.41 | 43.91 | 55.99 | channel, four blocks extracted | met |
+| Integral nonlinearity (% of span) | at most 1 | 0.013 | 0.018 | 0.013 | channel, four blocks extracted | met |
+| Input node movement, 0 to 10 nA (uV) | at most 1000 | 445 | 509 | 399 | channel, four blocks extracted | met |
+| Zero-input output, mean less 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.032 | -0.026 | -0.027 | channel, four blocks extracted | met |
+| Wake to integration start (us) | at most 5 | 4.00 | 4.00 | 4.00 | channel, four blocks extracted | met |
+| First sample after wake against steady state (%) | at most 1 | 0.0008 | 0.0025 | 0.0018 | channel, four blocks extracted | met |
+| Supply current, active, routed sequencer included (uA) | at most 100 | 41.1 | | | channel and routed sequencer on transistors | met |
+| Supply current, powered down, routed sequencer included (nA) | at most 100 | | | 11.0 | channel and routed sequencer on transistors | met |
+| Integrator OTA phase margin in the channel, worst phase (deg) | at least 55 | 88.2 | 89.4 | 86.9 | channel, four blocks extracted | met |
+| Readout OTA phase margin in the channel, worst phase (deg) | at least 55 | 79.8 | 86.3 | 73.0 | channel, four blocks extracted | met |
+| Bias settling after supply ramp and wake, worst of both ramps (%) | at most 1 | 2.5e-10 | 4.0e-7 | 3.5e-9 | bias extracted, two OTA loads | met |
+| Input-referred noise, estimate from .noise (pA rms) | at most 20, stretch | 13.2 | 12.2 | 14.1 | channel, four blocks extracted | met (stretch) |
+| Model transfer gain against the transistors (%) | at most 2 | 0.082 | 0.134 | 0.066 | model from block runs, channel | met |
+| Model transimpedance, typical (Mohm) | 48.5 to 51.5 | 49.46 | | | model from block runs | met |
 | Sequencer bench failures | 0 | 0 | | | RTL and model in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus | met |
 | Detailed-route violations | 0 | 0 | | | stock flow | met |
 | Setup slack, slow and fast, 5% derate (ns) | at least 0 | | 795.3 | 799.3 | routed sequencer, OpenSTA | met |
-| Hold slack, slow and fast, 5% derate (ns) | at least 0 | | 0.448 | 0.170 | routed sequencer, OpenSTA | met |
+| Hold slack, slow and fast, 5% derate (ns) | at least 0 | | 0.349 | 0.139 | routed sequencer, OpenSTA | met |
 | Integrator OTA phase margin, drawn block alone (deg) | at least 55 | 86.2 | 86.4 | 85.7 | integrator extracted | met |
 | Readout OTA phase margin, drawn block alone, worst of track and transfer (deg) | at least 55 | 80.0 | 86.1 | 75.1 | readout extracted | met |
+| Sample-and-hold nonlinearity over the ro_out range, drawn block alone (% of full scale) | at most 1 | 0.0054 | 0.0119 | 0.0068 | sample-and-hold extracted | met |
+| Bias settling, drawn block alone, worst of both ramps (%) | at most 1 | 2.5e-10 | 4.0e-7 | 3.5e-9 | bias extracted | met |
 
-The model row on transimpedance is the project's own, so that a planted fault in a block moves a figure of the model. Other figures from the same run are listed below.
+The model row on transimpedance is the project's own, so that a planted fault in a block moves a figure of the model. The bias rows read one bench, benches/startup.spice, whose loads are two whole OTAs from circuits/ota.spice. Other figures from the same run are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Held output at 0 nA with dark current (mV) | 0.13 | -0.09 | 40.10 |
-| Held output at 10 nA with dark current (mV) | 494.2 | 438.9 | 600.0 |
-| Smallest ro_out over a frame (V) | 0.422 | 0.425 | 0.420 |
-| Largest ro_out over a frame (V) | 0.972 | 0.898 | 1.101 |
+| Held output at 0 nA with dark current (mV) | 0.18 | -0.02 | 40.12 |
+| Held output at 10 nA with dark current (mV) | 494.3 | 439.1 | 600.1 |
+| Smallest ro_out over a frame (V) | 0.423 | 0.426 | 0.421 |
+| Largest ro_out over a frame (V) | 0.971 | 0.898 | 1.098 |
+| Zero-input output, mean plus 3 sigma of 20 mismatch samples (% of full scale) | 0.003 | 0.012 | 0.012 |
+| Bias output current, each line (uA) | 1.994 | 1.659 | 2.438 |
 | Wake delay of the routed logic on transistors, from the release of power_down (us) | 4.00 | | |
 | Wake delay of the routed logic on transistors, from the rise of run (us) | 6.50 | | |
 | Model's transistor reference, transimpedance (Mohm) | 49.42 | 43.91 | 56.00 |
@@ -64,31 +63,45 @@ The noise estimate counts each sampled noise once, as the charge frozen on its n
 
 | Instant of sampling | tt | slow | fast |
 |---|---|---|---|
-| Reset release, cycle 0 | 10.3 | 9.40 | 11.0 |
-| End of integration, cycle 50 | 8.26 | 7.63 | 8.77 |
-| Top switch opening, cycle 60 | 1.61 | 1.62 | 1.58 |
+| Reset release, cycle 0 | 10.2 | 9.38 | 11.0 |
+| End of integration, cycle 50 | 8.24 | 7.62 | 8.74 |
+| Top switch opening, cycle 60 | 1.59 | 1.61 | 1.57 |
 
 ### 1.1 Drawn blocks
 
-The OTA is drawn once as a cell by `layout/ota.tcl` (71.1 by 49.0 um), and `layout/integrator.tcl` and `layout/readout.tcl` place it. In the cell the input pair is four 12.5 um units a side in ABBA over BAAB with dummies at the row ends, in its own n-well tied to the tail, the folding sinks are interdigitated ABBAABBA and the PMOS mirror and cascodes ABBA, an n-tap ring surrounds the PMOS devices and a p-tap ring the NMOS devices, and the high-impedance nodes are wired locally. Both blocks are 120 um wide and carry vss, vdd, vref, power_down and their phase line as full-width metal3 lines in fixed slots along their bottom edge, so that they stack into a column and columns abut. The integrator (120 by 60 um) holds Cint as one MIM square beside the OTA, with the reset switch, its dummy and the clamp next to the plate. The readout (120 by 116 um) holds the four ratio capacitors as two rows of half-width units, Csa C2a C2a Csa under Csb C2b C2b Csb, so that the gain pair is in common centroid, with x and p drawn alike and shielded, and the switches, poly resistors, Ccomp and phase logic in a column at the right. Shared drawing primitives and the column constants are in `layout/draw.tcl`.
+The OTA is drawn once as a cell by `layout/ota.tcl` (71.1 by 49.0 um), and `layout/integrator.tcl` and `layout/readout.tcl` place it. In the cell the input pair is four 12.5 um units a side in ABBA over BAAB with dummies at the row ends, in its own n-well tied to the tail, the folding sinks are interdigitated ABBAABBA and the PMOS mirror and cascodes ABBA, an n-tap ring surrounds the PMOS devices and a p-tap ring the NMOS devices, and the high-impedance nodes are wired locally. The three column blocks are 120 um wide and carry vss, vdd, vref, power_down and their phase line as full-width metal3 lines in fixed slots along their bottom edge, so that they stack into a column and columns abut. Shared drawing primitives and the column constants are in `layout/draw.tcl`.
 
-In the same CI run both blocks gave SIGNOFF PASS: zero DRC errors (antenna and density rules not run), an LVS match (35 devices and 9 ports for the integrator, 95 devices and 11 ports for the readout), and each block's planted layout fault was caught by LVS.
+- The integrator (120 by 60 um) holds Cint as one MIM square beside the OTA, with the reset switch, its dummy and the clamp next to the plate.
+- The readout (120 by 116 um) holds the four ratio capacitors as two rows of half-width units, Csa C2a C2a Csa under Csb C2b C2b Csb, so that the gain pair is in common centroid, with x and p drawn alike and shielded, and the switches, poly resistors, Ccomp and phase logic in a column at the right.
+- The sample-and-hold (120 by 38 um) holds Ch as two MIM units drawn as mirror images, with out on metal4 along the top edge dropping straight onto the top transmission gate and its half-size dummies, whose gates are contacted from below so that no phase line runs beside out. The 200 kohm resistor stands as ten 20 um segments over the point where ro_out enters from the readout, and the phase logic fills the right.
+- The bias (81.7 by 27.7 um) places its NMOS devices in one row, D XOI1 XOR1 XM2A XM1 XM2B XOR2 XOI2 D, so that the K = 2 pair and both pairs of output sinks share the centre of the unit diode XM1. The PMOS mirror is split into halves drawn ABBA between dummies, and the degeneration resistor is six res_high_po_0p69 segments in one row, of which the outer two are dummies. It sits outside the column.
+
+In the same CI run each drawn block gave SIGNOFF PASS on its own configuration: zero DRC errors (antenna and density rules not run), an LVS match, its row met at tt, slow and fast, and its planted faults caught. The table below gives the figures that signoff printed.
+
+| Block | Area (um2) | LVS | Extracted wiring (fF) | Planted faults |
+|---|---|---|---|---|
+| integrator | 7,200 | 35 devices, 9 ports | 475 | reset switch on vref (LVS) |
+| readout | 13,920 | 95 devices, 11 ports | 929 | S_b2 gate on phi_z2 (LVS) |
+| sample_hold | 4,560 | 30 devices, 6 ports | 194 | a dummy's gate on the switch phase (LVS) |
+| bias | 2,265 | 24 devices, 5 ports | 162 | an output sink on the wrong line (LVS); start-up injector drain open, schematic and layout alike (startup row) |
 
 ![Drawn integrator](doc/figures/integrator_layout.png)
 
 ![Drawn readout](doc/figures/readout_layout.png)
 
-The extracted wiring capacitance of each drawn block, from the netlists that signoff extracted (capacitance only) in the same CI run, is listed below against the layout budget of the design. Couplings are between the two nets named; totals are all wiring capacitance on a net. The OTA's nodes are named as the extraction names them inside each block.
+![Drawn sample-and-hold](doc/figures/sample_hold_layout.png)
+
+![Drawn bias](doc/figures/bias_layout.png)
+
+The extracted wiring capacitance on the critical nets of each drawn block, from the netlists that signoff extracted (capacitance only) in the same CI run, is listed below against the layout budget of the design. Couplings are between the two nets named; totals are all wiring capacitance on a net. The OTA's nodes are named as the extraction names them inside each block.
 
 | Block | Net or pair | Extracted (fF) | Budget |
 |---|---|---|---|
-| integrator | all wiring | 475 | |
 | integrator | in, total | 7.27 | |
 | integrator | in to vint | 4.72 | under 10 |
 | integrator | vint, total | 25.1 | |
 | integrator | vint to the OTA's mirror node, to pdb | 0.23, none extracted | |
 | integrator | in_sense, total | 15.6 | |
-| readout | all wiring | 929 | |
 | readout | x, total; p, total | 44.2; 53.2 | |
 | readout | a to x across Csa; c to x across C2a | 3.79; 3.90 | under 5 each |
 | readout | b to p across Csb; vref to p across C2b | 4.01; 3.98 | under 5 each, within 1 of the x side |
@@ -98,26 +111,42 @@ The extracted wiring capacitance of each drawn block, from the netlists that sig
 | OTA in either block | mirror; fold1; fold2 | 15.3; 19.8; 18.7 | |
 | OTA in either block | vcn; vcp; pdb | 12.2; 14.6; 13.7 to 13.8 | |
 | OTA in either block | tail (its well over the substrate included) | 106 | |
+| sample_hold | out, total | 12.9 | |
+| sample_hold | out to bottom (beside Ch); to top_in | 6.75; 0.49 | |
+| sample_hold | phi_top onto out; phi_top_b onto out | 0.157; 0.177 | under 1 |
+| sample_hold | phi_bot, sample or ro_out onto out | 0.004; none; none | under 1 |
+| sample_hold | sample onto the bottom plate | 0.99 | |
+| bias | nbias, total; pbias, total | 32.7; 23.0 | |
+| bias | nbias to pbias | 5.65 | |
 
-Compared with the run of commit bf0d656, in which only the integrator was drawn and the OTA ran a track for every net along each row, vint's coupling to the OTA's mirror node fell from 11.8 fF to 0.23 fF and to pdb from 12.5 fF to none, and in to vint from 6.9 to 4.72 fF. The typical transimpedance moved from 49.35 to 49.41 Mohm, and the zero-input figure at tt from -0.281% to -0.038%. The integrator was redrawn and the readout drawn in the same step, and which of the two moved the zero-input figure was not isolated.
+The bottom plate's 0.99 fF from sample acts while the bottom-plate switch is open, and it is the same at every level, so it adds to the pedestal and not to the nonlinearity. The bias lost its estimated 20 and 10 fF on nbias and pbias when it was drawn, and the extraction carries 32.7 and 23.0 fF.
 
 ### 1.2 Sequencer, supply and model
 
 The sequencer's clock enters one sky130_fd_sc_hd__or2_1 held high while the channel is powered down, and the frame registers sit behind the kit's clock gate, so no clock pin behind the input toggles in power-down. The stock flow leaves the or2 as the only load on clk (checked in the build by flow/check_clock.py). It places 98 cells and 16 taps on a 50 by 50 um die in about 3 minutes.
 
-Both supply rows come from the routed netlist on the kit's cells, on the channel's supply, with the clock through the fixture's 1 kohm and its 5 ns edges resolved in 1 ns segments, Gear integration at reltol 1e-4, no device bypass and steps of 10 ns at most. The power_down bench releases rst_n and keeps run low for 30 us at the fast corner, and its figure is the mean of the last 10 us. The active bench raises run after the reset synchronizer and runs wake, one whole frame at 10 nA and the start of the next at tt. It refuses a run whose power_down moves again, whose frames start other than 64 cycles apart or whose seven phase edges of the frame are off their cycles, so its figure also shows the routed logic keeping its count through a whole frame on transistors. With steps of up to 100 ns that count was lost, because registers of the kit's cells flipped with no clock edge (doc/failures.rst); neither the RTL nor the flow was at fault.
+Both supply rows come from the routed netlist on the kit's cells, on the channel's supply, with the clock through the fixture's 1 kohm and its 5 ns edges resolved in 1 ns segments, Gear integration at reltol 1e-4, no device bypass and steps of 10 ns at most. The 40 kit cells of the routed netlist are listed in signoff/sequencer.cells.toml, which flow/cells.sh makes from the routed netlist and signoff compares with the list that the build makes, so that signoff simulates each from the kit's layout, extracted. The wires between the cells are not extracted. The power_down bench releases rst_n and keeps run low for 30 us at the fast corner, and its figure is the mean of the last 10 us. The active bench raises run after the reset synchronizer and runs wake, one whole frame at 10 nA and the start of the next at tt. It refuses a run whose power_down moves again, whose frames start other than 64 cycles apart or whose seven phase edges of the frame are off their cycles, so its figure also shows the routed logic keeping its count through a whole frame on transistors.
 
-The model (model/channel_model.sv) carries a table of five or six levels for each stage, taken by the model bench from block runs of the extracted integrator and readout and the schematic sample-and-hold at the same corner, and a wake term from a bias run. Over 64 levels at tt the model's endpoint nonlinearity is 0.0053%, beside 0.0101% for the transistors' six levels (`make linearity` on the sources of commit 2043061). In the CI run the planted Csa fault, which patches the readout's schematic and its layout script and rebuilds the layout, moved the model's transimpedance to 39.75 Mohm and the transistors' to 39.71 Mohm, so it is caught on both rows.
+The model (model/channel_model.sv) carries a table of five or six levels for each stage, taken by the model bench from block runs of the extracted integrator, readout and sample-and-hold at the same corner, and a wake term from a run of the extracted bias. Each level is read 20 ns ahead of its phase edge, because the edge itself kicks vref. Over 64 levels at tt the model's endpoint nonlinearity is 0.0132%, beside 0.0128% for the transistors' six levels (`make linearity` on the sources of commit 7a2168f). In the CI run the planted Csa fault, which patches the readout's schematic and its layout script and rebuilds the layout, moved the model's transimpedance to 39.74 Mohm and the transistors' to 39.71 Mohm, so it is caught on both rows.
 
-### 1.3 Crossings
+### 1.3 Frame-to-frame lag
 
-The shortest bench of each block ran once at the crossings of the supply and temperature range (ss at -20 C and 1.98 V, ff at 70 C and 1.62 V, ss with low R and C, ff with high R and C) and the transfer bench at ff, 70 C, 1.62 V, with the sequencer co-simulated, before the readout was drawn. Every row that those benches feed was met there. The figures and the run are in doc/crossings.rst. They were not run again with the drawn readout.
+The readout returns to track when zero rises, and its c node then falls back to vref through 250 kohm with a time constant of about 0.6 us, pulling vref, x and through Csa the integrator's nodes. With zero rising at cycle 62, two cycles before the integrator's reset opens, a 0 nA frame after a 10 nA frame read lower than after a 0 nA frame. zero now rises at cycle 61, and every other edge stays where it was. The lag bench (`make lag`, outside CI) gives the held output at 0 nA after a 10 nA frame against one after a 0 nA frame. The table below gives its figures on commit 7a2168f, and with the sequencer of commit d461358 (zero at cycle 62) on the same netlists.
 
-### 1.4 Sign-off
+| Lag, % of full scale | tt | slow | fast |
+|---|---|---|---|
+| zero rising at cycle 62 | -0.0326 | -0.0479 | -0.0175 |
+| zero rising at cycle 61 | -0.0038 | -0.0041 | -0.0012 |
 
-In the CI run of commit 2043061 every configuration gave SIGNOFF PASS: `signoff/frontend.toml` with all 21 rows met on the schematic and all 4 planted faults caught, `signoff/integrator.toml` and `signoff/readout.toml` each with its row met and its layout fault caught. The project's 162 tests passed. The CI run took 1527 s of wall time on 8 cores, of which the channel's sign-off took 1347 s. Its longest run, the active bench, starts only after the transfer, offset and wakeup runs that come before it in the locked row order.
+### 1.4 Crossings
 
-signoff/pending holds two parts of the specification that are not built yet: the drawn sample-and-hold and the drawn bias, each with its layout, its configuration and the bench of its locked row. Until they are drawn, the channel rows stay met on the schematic.
+The shortest bench of each block ran once at the crossings of the supply and temperature range (ss at -20 C and 1.98 V, ff at 70 C and 1.62 V, ss with low R and C, ff with high R and C) and the transfer bench at ff, 70 C, 1.62 V, with the sequencer co-simulated, before the readout was drawn. Every row that those benches feed was met there. The figures and the run are in doc/crossings.rst. They were not run again with the drawn readout, sample-and-hold and bias.
+
+### 1.5 Sign-off
+
+In the CI run of commit 7a2168f every configuration gave SIGNOFF PASS: `signoff/frontend.toml` with all 21 gating rows met, the stretch noise row met too, and all 4 planted faults caught, and `signoff/integrator.toml`, `signoff/readout.toml`, `signoff/sample_hold.toml` and `signoff/bias.toml` each with its row met and its faults caught. The project's 179 tests passed. The CI run took 1424 s of wall time on 8 cores, of which the channel's sign-off took 1239 s, led by the active run (1053 s) and the planted faults that follow the rows.
+
+signoff/pending holds one part that is not built yet: the 16-channel array that shares one bias, whose locked file signoff/array.limits.toml is copied in with no configuration of its own.
 
 ## 2 Use
 
@@ -125,7 +154,9 @@ The channel runs at the typical corner, printing its figures, with
 
     make channel
 
-and the tests, which are `signoff run` on each configuration in signoff/ beside the project's own tests, with
+It runs the transfer, wakeup, noise, stability, offset and startup benches of `signoff/frontend.toml` side by side, one ngspice thread each, the offset bench at its nominal sample only, and prints each bench's figures and the rows that they feed. On 8 idle cores it took 159 s, led by the transfer run, once the sequencer and the layouts were built (about a minute more on a clean clone). The supply, model, sequencer and flow benches are left to `make test`.
+
+The tests, which are `signoff run` on each configuration in signoff/ beside the project's own tests, run with
 
     make test
 
@@ -133,28 +164,31 @@ and the tests, which are `signoff run` on each configuration in signoff/ beside 
 
 | Command | What it runs | Record |
 |---|---|---|
+| `make lag` | The lag bench at tt, slow and fast side by side: a 0 nA frame after a 10 nA frame against one after a 0 nA frame (about 2 minutes) | README section 1.3, doc/datasheet.rst section 5.2, doc/design_review.rst (L-7) |
 | `make linearity` | The model's 64-level linearity record and 50 wake-up cycles, with parameters from a model bench run at tt, beside the transistors' six-level transfer run | doc/datasheet.rst, section 9 |
 | `make crossings` | The shortest bench of each block at the four crossing corners of `crossings/crossings.toml`, and the transfer bench at ff, 70 C, 1.62 V. It also remakes doc/crossings_figures.rst with `crossings/tables.py`. | doc/crossings.rst |
 | `make edge-charge` | One frame at the fast corner that adds up the charge lost by the readout's and the hold's off switches while ro_out is under 0.45 V | doc/design_review.rst (L-3) |
 | `make plots` | The datasheet's transfer and wake-up plots from a sign-off run's folder and build/linearity | doc/figures/ |
 | `make layout-plot` | The pictures of the drawn blocks, doc/figures/*_layout.png, from the built GDS | |
+| `make sequencer-cells` | Copies the routed sequencer's kit-cell list, made by flow/cells.sh, to signoff/sequencer.cells.toml after a flow change | |
 
 ## 3 Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, GNU make, and Python 3 with NumPy and pytest. The layout pictures need the klayout Python module ($PYTHON_EXE), and the datasheet plots need matplotlib. The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF PASS for the channel, the drawn integrator and the drawn readout, with the two pending parts above printed after them.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, GNU make, and Python 3 with NumPy and pytest. The layout pictures need the klayout Python module ($PYTHON_EXE), and the datasheet plots need matplotlib. The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF PASS for the channel and for each of the four drawn blocks, with the one pending part above printed after them.
 
 ## 4 Contents
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block: bias, ota, integrator, readout, sample_hold, and the channel top level |
-| layout/ | The shared drawing primitives and column constants, the OTA cell, the drawn integrator and readout, and the script of their pictures |
+| layout/ | The shared drawing primitives and column constants, the OTA cell, the drawn integrator, readout, sample-and-hold and bias, and the script of their pictures |
 | rtl/ | The sequencer, its source list and its d_cosim wrapper |
-| flow/ | The stock-flow settings and constraints of the sequencer, the script that routes it, its clock input check and the reader of its reports |
+| flow/ | The stock-flow settings and constraints of the sequencer, the script that routes it, its clock input check, the reader of its reports and the script that lists its kit cells for sign-off |
 | model/ | The real-number model of the channel and its Icarus benches |
-| benches/ | ngspice decks (transfer, offset, wakeup, active, power_down, stability, loop, readout_loop, startup, noise), the channel fixtures and the routed sequencer's fixture, the photodetector model, the figure script measure.py, the model bench script model.py and the sequencer benches |
-| signoff/ | The sign-off configurations of the channel and the drawn integrator and readout, the locked limits and the pending list |
+| benches/ | ngspice decks (transfer, offset, wakeup, active, power_down, stability, loop, readout_loop, hold, startup, noise, lag), the channel fixtures and the routed sequencer's fixture, the photodetector model, the figure script measure.py, the model bench script model.py and the sequencer benches |
+| signoff/ | The sign-off configurations of the channel and of each drawn block, the routed sequencer's kit-cell list, the locked limits (the array's too) and the pending list |
 | crossings/ | The crossing corners, which include the channel's sign-off configuration, and the table script |
 | edge/ | The edge-charge bench and its configuration |
+| lag/ | The configuration of the lag bench |
 | tests/ | Tests of measure.py, the model and its bench, the sequencer benches, the crossing tables, the sequencer synchronizers and the flow reports, test inputs (cases/) and the planted faults (faults/) |
 | doc/ | The datasheet and its plot script, the design review table, the log of design failures, the crossing runs and the figures |
