@@ -64,27 +64,6 @@ set y_top_n [expr {$n_top - 0.3}]
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# A row of nf=1 devices from the left diffusion edge x0, aligned on their
-# bottoms at y. An entry "gap G" sets the next diffusion space.
-proc bias_row {array x0 y entries} {
-    upvar 1 $array device
-    set edge $x0
-    set gap  0.0
-    foreach entry $entries {
-        if {[lindex $entry 0] eq "gap"} {
-            set gap [lindex $entry 1]
-            continue
-        }
-        lassign $entry inst model w l
-        set half [expr {($l + 0.58) / 2.0}]
-        set x [expr {$edge + $gap + $half}]
-        set device($inst) [device $inst $model $w $l $x [expr {$y + $w / 2.0}]]
-        set edge [expr {$x + $half}]
-        set gap  1.0
-    }
-    return $edge
-}
-
 # A via1 stepped 0.3 um out from one end of a source-drain strip, clear of
 # the gate via at the same end. Returns the via centre.
 proc bias_via {device side end} {
@@ -94,16 +73,6 @@ proc bias_via {device side end} {
     rect metal1 $x [expr {$y - 0.16}] [expr {$x + $step}] [expr {$y + 0.16}]
     via1 [expr {$x + $step}] $y
     return [list [expr {$x + $step}] $y]
-}
-
-# Strip tied on metal1 to a bar at y, stepped out past the gate pad
-proc bias_tie {device side end y} {
-    set strip [dict get $device $side]
-    set x [expr {$strip + ($side eq "left" ? -0.3 : 0.3)}]
-    set edge [dict get $device $end]
-    set inner [expr {$end eq "top" ? $edge - 0.32 : $edge + 0.32}]
-    rect metal1 $strip $edge $x $inner
-    rect metal1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $y
 }
 
 # Metal1 bar over the gate pads on one side of a set of devices. Returns
@@ -116,13 +85,6 @@ proc bias_bar {devices end} {
     rect metal1 [expr {[dict get $first x] - [dict get $first pad_half]}] $edge \
                 [expr {[dict get $last x] + [dict get $last pad_half]}] $outer
     return [expr {($edge + $outer) / 2.0}]
-}
-
-# Metal2 from a via to y, landing on a via1 or a via2
-proc bias_run {point y via} {
-    lassign $point x y0
-    vwire metal2 $x $y0 $y 0.32
-    $via $x $y
 }
 
 # ----------------------------------------------------------------------------
@@ -203,7 +165,7 @@ lappend entries {gap 1.6}
 foreach entry $n_other {
     lappend entries [lrange $entry 0 3]
 }
-bias_row device $x_nmos $y_nmos $entries
+device_row device $x_nmos $y_nmos bottom $entries
 
 set pins [dict create]
 set y_gate [bias_bar [lmap entry [lrange $n_matched 1 end-1] {set device([lindex $entry 0])}] top]
@@ -213,9 +175,9 @@ foreach entry $n_matched {
     if {[string match xd* $inst]} { tie_gate $d right bottom }
     foreach side {left right} net [list $left $right] {
         switch -- $net {
-            vss   { bias_run [strip_via $d $side bottom] $y_tap via1 }
+            vss   { strip_run [strip_via $d $side bottom] $y_tap via1 }
             deg   {
-                bias_run [strip_via $d $side bottom] $y_deg via2
+                strip_run [strip_via $d $side bottom] $y_deg via2
                 lappend deg_x [dict get $d $side]
             }
             nbias { tie_gate $d $side top }
@@ -234,7 +196,7 @@ foreach entry $n_other {
     dict lappend pins $gate [gate_via $d top]
     foreach side {left right} net [list $left $right] {
         if {$net eq "vss"} {
-            bias_tie $d $side bottom $y_tap
+            strip_tie $d $side bottom $y_tap
         } else {
             dict lappend pins $net [bias_via $d $side top]
         }
@@ -268,7 +230,7 @@ lappend entries {gap 1.6}
 foreach entry $p_other {
     lappend entries [lrange $entry 0 3] {gap 1.6}
 }
-set pull_left [bias_row device $x_pmos $y_pmos $entries]
+set pull_left [device_row device $x_pmos $y_pmos bottom $entries]
 
 set y_gate [bias_bar [lmap entry [lrange $p_matched 1 end-1] {set device([lindex $entry 0])}] bottom]
 foreach entry $p_matched {
@@ -277,7 +239,7 @@ foreach entry $p_matched {
     if {[string match xd* $inst]} { tie_gate $d right top }
     foreach side {left right} net [list $left $right] {
         switch -- $net {
-            vdd     { bias_run [strip_via $d $side top] $y_top_n via1 }
+            vdd     { strip_run [strip_via $d $side top] $y_top_n via1 }
             pbias   { tie_gate $d $side bottom }
             default { dict lappend pins $net [strip_via $d $side bottom] }
         }
@@ -294,7 +256,7 @@ foreach entry $p_other {
     dict lappend pins $gate [gate_via $d bottom]
     foreach side {left right} net [list $left $right] {
         if {$net eq "vdd"} {
-            bias_tie $d $side top $y_top_n
+            strip_tie $d $side top $y_top_n
         } else {
             dict lappend pins $net [bias_via $d $side bottom]
         }
@@ -311,7 +273,7 @@ rect metal1 [expr {$x_pull - 1.0}] [dict get $xs1b pad_top] \
 set from [strip_via $xs1b left top]
 set to   [strip_via $xs1a left bottom]
 vwire metal2 [lindex $from 0] [lindex $from 1] [lindex $to 1] 0.32
-bias_run [strip_via $xs1a right top] $y_top_n via1
+strip_run [strip_via $xs1a right top] $y_top_n via1
 dict lappend pins kick [strip_via $xs1b right bottom]
 dict lappend pins power_down [gate_via $xs1b bottom]
 set p_right [expr {[dict get $xs1a right] + 0.145}]
@@ -333,7 +295,7 @@ set extend [dict create ibias_int [expr {$cell_right - 0.2}] ibias_readout [expr
 foreach {net y} $tracks {
     set xs {}
     foreach point [dict get $pins $net] {
-        bias_run $point $y via2
+        strip_run $point $y via2
         lappend xs [lindex $point 0]
     }
     if {[dict exists $extend $net]} { lappend xs [dict get $extend $net] }

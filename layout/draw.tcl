@@ -177,6 +177,88 @@ proc tie_gate {device side end} {
 }
 
 # ----------------------------------------------------------------------------
+# Rows and strips
+# ----------------------------------------------------------------------------
+# A row of devices from the left diffusion edge x0, aligned on their tops or
+# bottoms at yref. An entry "gap G" sets the next diffusion space.
+proc device_row {array x0 yref align entries} {
+    upvar 1 $array device
+    set edge $x0
+    set gap  0.0
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "gap"} {
+            set gap [lindex $entry 1]
+            continue
+        }
+        lassign $entry inst model w l extra
+        set half [expr {($l + 0.58) / 2.0}]
+        set x [expr {$edge + $gap + $half}]
+        set y [expr {$align eq "top" ? $yref - $w / 2.0 : $yref + $w / 2.0}]
+        set device($inst) [device $inst $model $w $l $x $y $extra]
+        set edge [expr {$x + $half}]
+        set gap  1.0
+    }
+    return $edge
+}
+
+# Metal2 from a via point to y, ending on a via1 (down), a via2 (up) or none
+proc strip_run {point y {end ""}} {
+    lassign $point x y0
+    vwire metal2 $x $y0 $y 0.32
+    if {$end ne ""} { $end $x $y }
+    return [list $x $y]
+}
+
+# Strip tied on metal1 to a bar at y, stepped out past the gate pad
+proc strip_tie {device side end y} {
+    set strip [dict get $device $side]
+    set x [expr {$strip + ($side eq "left" ? -0.3 : 0.3)}]
+    set edge [dict get $device $end]
+    set inner [expr {$end eq "top" ? $edge - 0.32 : $edge + 0.32}]
+    rect metal1 $strip $edge $x $inner
+    rect metal1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $y
+}
+
+# Metal1 jumper between the facing strips of two neighbours at one end
+proc strip_jumper {left right end} {
+    set x1 [expr {[dict get $left right] - 0.115}]
+    set x2 [expr {[dict get $right left] + 0.115}]
+    if {$end eq "top"} {
+        set edge [expr {min([dict get $left top], [dict get $right top])}]
+        rect metal1 $x1 [expr {$edge - 0.3}] $x2 $edge
+    } else {
+        set edge [expr {max([dict get $left bottom], [dict get $right bottom])}]
+        rect metal1 $x1 $edge $x2 [expr {$edge + 0.3}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# Labels and ports, numbered in list order, from a list of net, layer, x and
+# y. A pin on the bottom or top edge gets its box inside that edge, and any
+# other pin a box centred on y.
+proc label_ports {ports cell_top} {
+    set index 1
+    foreach {net layer x y} $ports {
+        if {$y == 0} {
+            set y1 0.0
+            set y2 0.4
+        } elseif {$y == $cell_top} {
+            set y1 [expr {$y - 0.4}]
+            set y2 $y
+        } else {
+            set y1 [expr {$y - 0.2}]
+            set y2 [expr {$y + 0.2}]
+        }
+        box [u [expr {$x - 0.1}]] [u $y1] [u [expr {$x + 0.1}]] [u $y2]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------
 # Tap diffusion 0.6 um wide with its contacts, local interconnect and metal1

@@ -106,7 +106,7 @@ hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y_in 0.32
 
 # vref bar under the gates
 foreach point $strip_points(vref) {
-    ota_run $point $y_vref ""
+    strip_run $point $y_vref ""
 }
 set xs [lmap point $strip_points(vref) {lindex $point 0}]
 hwire metal2 [tcl::mathfunc::min {*}$xs] $x_vref $y_vref 0.32
@@ -165,8 +165,8 @@ foreach {column x} $columns {
     vwire metal2 [lindex $drain_low 0] [lindex $drain_low 1] [lindex $drain_high 1] 0.32
     set drain_x($column) [lindex $drain_low 0]
 
-    ota_run [strip_via $pmos($column) right bottom] $p_bar via1
-    ota_run [strip_via $nmos($column) right top] $n_bar via1
+    strip_run [strip_via $pmos($column) right bottom] $p_bar via1
+    strip_run [strip_via $nmos($column) right top] $n_bar via1
 }
 
 # chain on metal3 between the rings

@@ -12,36 +12,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # ----------------------------------------------------------------------------
 # Placement and wiring helpers
 # ----------------------------------------------------------------------------
-# A row of devices from the left diffusion edge x0, aligned on their tops or
-# bottoms at yref. An entry "gap G" sets the next diffusion space.
-proc ota_row {array x0 yref align entries} {
-    upvar 1 $array device
-    set edge $x0
-    set gap  0.0
-    foreach entry $entries {
-        if {[lindex $entry 0] eq "gap"} {
-            set gap [lindex $entry 1]
-            continue
-        }
-        lassign $entry inst model w l extra
-        set half [expr {($l + 0.58) / 2.0}]
-        set x [expr {$edge + $gap + $half}]
-        set y [expr {$align eq "top" ? $yref - $w / 2.0 : $yref + $w / 2.0}]
-        set device($inst) [device $inst $model $w $l $x $y $extra]
-        set edge [expr {$x + $half}]
-        set gap  1.0
-    }
-    return $edge
-}
-
-# Metal2 from a via point to y, ending on a via1 (down), a via2 (up) or none
-proc ota_run {point y end} {
-    lassign $point x y0
-    vwire metal2 $x $y0 $y 0.32
-    if {$end ne ""} { $end $x $y }
-    return [list $x $y]
-}
-
 # Metal1 bar over the gate pads on one side of a set of devices
 proc ota_bar {devices end x1 x2} {
     set edge [dict get [lindex $devices 0] pad_$end]
@@ -98,7 +68,7 @@ proc ota_draw {} {
     # ------------------------------------------------------------------------
     # Row left edges are set so that the first cascode column starts at xc.
     # Mirror halves ABBA, each column's cascode above it
-    ota_row device [expr {$xc - 2.33}] $p1_top top [list \
+    device_row device [expr {$xc - 2.33}] $p1_top top [list \
         [list xminp $hvt 0.84 0.15] [list gap 1.6] \
         [list xmp3a $lvt 8 2 [concat $bottom_left $top_right]] \
         [list xmp4a $lvt 8 2 [concat $top_left $bottom_right]] \
@@ -108,7 +78,7 @@ proc ota_draw {} {
 
     # Bias mirror from ibias, power-down pull-ups and the cascode columns
     set p2_left [expr {$xc - 24.56}]
-    ota_row device $p2_left $p2_top top [list \
+    device_row device $p2_left $p2_top top [list \
         [list xmpt  $lvt 10 2] [list xmpb $lvt 2 2] \
         [list xmpbn $lvt 1 2]  [list xmpcn $lvt 0.5 2] [list gap 1.6] \
         [list xmsb  $svt 0.42 0.15] [list xmscp $svt 0.42 0.15] [list gap 1.6] \
@@ -122,7 +92,7 @@ proc ota_draw {} {
     # NMOS rows
     # ------------------------------------------------------------------------
     set n1_left [expr {$xc - 25.93}]
-    ota_row device $n1_left $n1_base bottom [list \
+    device_row device $n1_left $n1_base bottom [list \
         [list xminn $nfet 0.42 0.15] [list xmsbn $nfet 0.42 0.15] \
         [list xmnb  $nfet 6 4] [list xmncp $nfet 3 4] \
         [list xmscn $nfet 0.42 0.15] [list xmncb $nfet 0.42 8] \
@@ -138,7 +108,7 @@ proc ota_draw {} {
     foreach inst $sinks side {left right left right left right left right} {
         lappend entries [list $inst $nfet 10.5 4 [set bottom_$side]]
     }
-    set n2_right [ota_row device $n1_left $n2_base bottom $entries]
+    set n2_right [device_row device $n1_left $n2_base bottom $entries]
 
     # ------------------------------------------------------------------------
     # Input pair
@@ -157,7 +127,7 @@ proc ota_draw {} {
         foreach inst $row {
             lappend entries [list $inst {*}$unit [expr {[string match xmd* $inst] ? {} : $drain}]]
         }
-        set pair_right [ota_row device $pair_left $ybase $align $entries]
+        set pair_right [device_row device $pair_left $ybase $align $entries]
     }
 
     # ------------------------------------------------------------------------
@@ -180,19 +150,19 @@ proc ota_draw {} {
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    foreach inst {xmp3a xmp4b} { ota_run [strip_via $device($inst) left bottom] $p_bottom via1 }
-    foreach inst {xmp4a xmp3b} { ota_run [strip_via $device($inst) right bottom] $p_bottom via1 }
+    foreach inst {xmp3a xmp4b} { strip_run [strip_via $device($inst) left bottom] $p_bottom via1 }
+    foreach inst {xmp4a xmp3b} { strip_run [strip_via $device($inst) right bottom] $p_bottom via1 }
     foreach {inst side} {xmpt left xmpb left xmpbn left xmpcn left xmsb right xmscp left xmpcb left} {
-        ota_run [strip_via $device($inst) $side top] $p_top via1
+        strip_run [strip_via $device($inst) $side top] $p_top via1
     }
-    ota_run [strip_via $device(xminp) right bottom] $p_bottom via1
-    ota_run [strip_via $device(xmsm) right bottom] $p_bottom via1
+    strip_run [strip_via $device(xminp) right bottom] $p_bottom via1
+    strip_run [strip_via $device(xmsm) right bottom] $p_bottom via1
 
     foreach {inst side} {xminn right xmsbn left xmnb right xmncp left xmscn left xmncb right} {
-        ota_run [strip_via $device($inst) $side bottom] $n_bottom via1
+        strip_run [strip_via $device($inst) $side bottom] $n_bottom via1
     }
-    foreach inst {xmn1a xmn2b xmn1c xmn2d} { ota_run [strip_via $device($inst) right top] $n_top via1 }
-    foreach inst {xmn2a xmn1b xmn2c xmn1d} { ota_run [strip_via $device($inst) left top] $n_top via1 }
+    foreach inst {xmn1a xmn2b xmn1c xmn2d} { strip_run [strip_via $device($inst) right top] $n_top via1 }
+    foreach inst {xmn2a xmn1b xmn2c xmn1d} { strip_run [strip_via $device($inst) left top] $n_top via1 }
 
     # ------------------------------------------------------------------------
     # Mirror and PMOS cascodes
@@ -248,19 +218,19 @@ proc ota_draw {} {
     # ------------------------------------------------------------------------
     foreach {inst side} {xmnc1a right xmnc2a left xmnc2b right xmnc1b left} {
         set y [expr {[string match xmnc1* $inst] ? $y_fold1 : $y_fold2}]
-        ota_run [strip_via $device($inst) $side top] $y via2
+        strip_run [strip_via $device($inst) $side top] $y via2
     }
     foreach inst $sinks side {left right left right left right left right} {
         set y [expr {[string match xmn1* $inst] ? $y_fold1 : $y_fold2}]
-        ota_run [strip_via $device($inst) $side bottom] $y via2
+        strip_run [strip_via $device($inst) $side bottom] $y via2
     }
     foreach inst {xm1a xm2a xm2b xm1b} {
         set y [expr {[string match xm1* $inst] ? $y_fold1 : $y_fold2}]
-        ota_run [strip_via $device($inst) right bottom] $y via2
+        strip_run [strip_via $device($inst) right bottom] $y via2
     }
     foreach inst {xm2c xm1c xm1d xm2d} {
         set y [expr {[string match xm1* $inst] ? $y_fold1 : $y_fold2}]
-        ota_run [strip_via $device($inst) left top] $y via2
+        strip_run [strip_via $device($inst) left top] $y via2
     }
     set fold_left [expr {[dict get $device(xm2c) left] - 0.2}]
     set fold1_right [expr {max([dict get $device(xmn1d) right], [dict get $device(xmnc1b) left]) + 0.2}]
@@ -307,10 +277,10 @@ proc ota_draw {} {
     set top_inn    [expr {$qy2 - 1.2}]
     set bottom_inp [expr {$qy1 + 2.0}]
     set bottom_inn [expr {$qy1 + 1.2}]
-    foreach inst {xm1a xm1b} { ota_run [gate_via $device($inst) top] $top_inp via2 }
-    foreach inst {xm2a xm2b} { ota_run [gate_via $device($inst) top] $top_inn via2 }
-    foreach inst {xm1c xm1d} { ota_run [gate_via $device($inst) bottom] $bottom_inp via2 }
-    foreach inst {xm2c xm2d} { ota_run [gate_via $device($inst) bottom] $bottom_inn via2 }
+    foreach inst {xm1a xm1b} { strip_run [gate_via $device($inst) top] $top_inp via2 }
+    foreach inst {xm2a xm2b} { strip_run [gate_via $device($inst) top] $top_inn via2 }
+    foreach inst {xm1c xm1d} { strip_run [gate_via $device($inst) bottom] $bottom_inp via2 }
+    foreach inst {xm2c xm2d} { strip_run [gate_via $device($inst) bottom] $bottom_inn via2 }
     hwire metal3 $x_inp [dict get $device(xm1b) x] $top_inp 0.4
     hwire metal3 $x_inp [dict get $device(xm1d) x] $bottom_inp 0.4
     hwire metal3 [dict get $device(xm2a) x] $x_inn $top_inn 0.4
@@ -330,7 +300,7 @@ proc ota_draw {} {
     set y_ibias [ota_bar [list $device(xmpt) $device(xmpb) $device(xmpbn) $device(xmpcn)] top \
                      [expr {$x_ibias - 0.16}] [expr {[lindex $ibias_drain 0] + 0.16}]]
     tie_gate $device(xmpb) right top
-    ota_run $ibias_drain $y_ibias via1
+    strip_run $ibias_drain $y_ibias via1
     via1 $x_ibias $y_ibias
     vwire metal2 $x_ibias 0 $y_ibias 0.32
 
@@ -359,7 +329,7 @@ proc ota_draw {} {
     tie_gate $device(xmnb) left top
     set from [strip_via $device(xmpbn) right top]
     set to   [gate_via $device(xmncp) bottom]
-    ota_run $from [lindex $to 1] ""
+    strip_run $from [lindex $to 1] ""
     hwire metal2 [lindex $from 0] [lindex $to 0] [lindex $to 1] 0.32
     set from [strip_via $device(xmsbn) right top]
     set to   [strip_via $device(xmnb) left bottom]
@@ -373,7 +343,7 @@ proc ota_draw {} {
     tie_gate $device(xmncb) left bottom
     set from [strip_via $device(xmpcn) right top]
     set y_jog 21.9
-    ota_run $from $y_jog ""
+    strip_run $from $y_jog ""
     hwire metal2 [lindex $from 0] [lindex $vcn_drain 0] $y_jog 0.32
     vwire metal2 [lindex $vcn_drain 0] $y_jog [lindex $vcn_drain 1] 0.32
     set from [strip_via $device(xmscn) right bottom]
@@ -386,7 +356,7 @@ proc ota_draw {} {
     tie_gate $device(xmpcb) right top
     via1 [lindex $vcp_drain 0] $y_vcp
     set from [strip_via $device(xmncp) right bottom]
-    ota_run $from $y_cross via2
+    strip_run $from $y_cross via2
     hwire metal3 [lindex $from 0] [lindex $vcp_drain 0] $y_cross 0.4
     via2 [lindex $vcp_drain 0] $y_cross
     vwire metal2 [lindex $vcp_drain 0] [lindex $vcp_drain 1] $y_cross 0.32
@@ -403,7 +373,7 @@ proc ota_draw {} {
     set x_first [dict get $device(xminn) x]
     hwire metal3 $x_first $x_pd $y_gap 0.4
     foreach inst {xminn xmsbn xmscn} {
-        ota_run [gate_via $device($inst) bottom] $y_gap via2
+        strip_run [gate_via $device($inst) bottom] $y_gap via2
     }
 
     # pdb along the bottom of the PMOS well
@@ -414,12 +384,12 @@ proc ota_draw {} {
     via2 $x_pdb $y_pdb
     set x_last [dict get $device(xmsm) x]
     hwire metal3 $x_pdb $x_last $y_pdb 0.4
-    ota_run [gate_via $device(xmsm) bottom] $y_pdb via2
-    ota_run [strip_via $device(xminp) left bottom] $y_pdb via2
+    strip_run [gate_via $device(xmsm) bottom] $y_pdb via2
+    strip_run [strip_via $device(xminp) left bottom] $y_pdb via2
     set d $device(xmsb)
     rect metal1 [expr {[dict get $d x] - 0.16}] [dict get $d pad_top] \
                 [expr {[dict get $device(xmscp) x] + 0.16}] [expr {[dict get $d pad_top] + 0.5}]
-    ota_run [gate_via $d top] $y_pdb via2
+    strip_run [gate_via $d top] $y_pdb via2
 
     # ------------------------------------------------------------------------
     # Ports

@@ -116,29 +116,6 @@ proc readout_mim {inst w l x y mirror} {
                 plate_half [expr {$l / 2.0 + 0.2}]]
 }
 
-# Source strip tied on metal1 to a bar at y, stepped out past the gate pad
-proc readout_tie {device side end y} {
-    set strip [dict get $device $side]
-    set x [expr {$strip + ($side eq "left" ? -0.3 : 0.3)}]
-    set edge [dict get $device $end]
-    set inner [expr {$end eq "top" ? $edge - 0.32 : $edge + 0.32}]
-    rect metal1 $strip $edge $x $inner
-    rect metal1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $y
-}
-
-# Metal1 jumper between the facing strips of two neighbours at one end
-proc readout_jumper {left right end} {
-    set x1 [expr {[dict get $left right] - 0.115}]
-    set x2 [expr {[dict get $right left] + 0.115}]
-    if {$end eq "top"} {
-        set edge [expr {min([dict get $left top], [dict get $right top])}]
-        rect metal1 $x1 [expr {$edge - 0.3}] $x2 $edge
-    } else {
-        set edge [expr {max([dict get $left bottom], [dict get $right bottom])}]
-        rect metal1 $x1 $edge $x2 [expr {$edge + 0.3}]
-    }
-}
-
 # Via stack from metal2 to metal4 with its metal3 pad stretched by dx or
 # dy for the area rule
 proc readout_stack {x y dx dy} {
@@ -170,8 +147,8 @@ proc readout_tier {table x0 n_y p_y n_end n_bar p_bar} {
         lappend n_entries [list $n_inst $nfet $n_w $l]
         lappend p_entries [list $p_inst $hvt $p_w $l]
     }
-    ota_row device $x0 $n_y bottom $n_entries
-    ota_row device $x0 $p_y bottom $p_entries
+    device_row device $x0 $n_y bottom $n_entries
+    device_row device $x0 $p_y bottom $p_entries
 
     set pins [dict create]
     set count [llength $table]
@@ -190,11 +167,11 @@ proc readout_tier {table x0 n_y p_y n_end n_bar p_bar} {
                 set end  [set ${row}_end]
                 set far  [expr {$end eq "top" ? "bottom" : "top"}]
                 switch -- $tag {
-                    vss - vdd { readout_tie $device($inst) $side $far [set ${row}_bar] }
+                    vss - vdd { strip_tie $device($inst) $side $far [set ${row}_bar] }
                     jumper {
                         if {$side eq "right"} {
                             set other [lindex $next [expr {$row eq "n" ? 1 : 3}]]
-                            readout_jumper $device($inst) $device($other) $far
+                            strip_jumper $device($inst) $device($other) $far
                         }
                     }
                     default { lappend ends [list $tag {*}[strip_via $device($inst) $side $end]] }
@@ -375,10 +352,10 @@ rect metal1 [expr {$switch_x - 0.16}] [dict get $sxo pad_top] \
             [expr {$switch_x + 0.16}] [dict get $sp pad_bottom]
 
 set from [strip_via $sxo left top]
-ota_run $from $x_strap ""
+strip_run $from $x_strap ""
 readout_stack [lindex $from 0] $x_strap 0 -0.2
 set from [strip_via $sp left bottom]
-ota_run $from $p_strap ""
+strip_run $from $p_strap ""
 readout_stack [lindex $from 0] $p_strap 0 0.2
 
 via1 $switch_x $axis
@@ -388,8 +365,8 @@ hwire metal3 [expr {$switch_x + 1.2}] $bus(phi_z1) $axis 0.4
 
 set y_out [expr {$axis - 2.8}]
 set y_ref [expr {$axis + 2.8}]
-ota_run [strip_via $sxo right bottom] $y_out via2
-ota_run [strip_via $sp right top] $y_ref via2
+strip_run [strip_via $sxo right bottom] $y_out via2
+strip_run [strip_via $sp right top] $y_ref via2
 set x_terminal [expr {$switch_x + 0.52}]
 hwire metal3 $x_terminal $bus(ro_out) $y_out 0.4
 hwire metal3 $x_terminal $bus(vref) $y_ref 0.4
@@ -549,7 +526,7 @@ foreach entry $switch_n {
     lassign $entry inst w left right gate x
     set d [device $inst $nlvt $w 0.15 $x [expr {$y_sn + $w / 2.0}]]
     set from [gate_via $d bottom]
-    ota_run $from $gate_y($gate) via2
+    strip_run $from $gate_y($gate) via2
     dict lappend gate_x $gate $x
     foreach side {left right} net [list $left $right] {
         lassign [strip_via $d $side top] xs ys
@@ -561,7 +538,7 @@ foreach entry $switch_p {
     lassign $entry inst w left right gate x
     set d [device $inst $lvt $w 0.35 $x [expr {$y_sp + $w / 2.0}]]
     set from [gate_via $d top]
-    ota_run $from $gate_y($gate) via2
+    strip_run $from $gate_y($gate) via2
     dict lappend gate_x $gate $x
     # each PMOS terminal drops onto the NMOS terminal of the same net below
     foreach side {left right} net [list $left $right] {
@@ -699,23 +676,7 @@ set ports [list \
     ibias      metal2 $bus(ibias) 0 \
     power_down metal3 $x_label $band_y(power_down) \
     zero       metal3 $x_label $band_y(zero)]
-set index 1
-foreach {net layer x y} $ports {
-    if {$y == 0} {
-        set y1 0.0
-        set y2 0.4
-    } elseif {$y == $cell_top} {
-        set y1 [expr {$y - 0.4}]
-        set y2 $y
-    } else {
-        set y1 [expr {$y - 0.2}]
-        set y2 [expr {$y + 0.2}]
-    }
-    box [u [expr {$x - 0.1}]] [u $y1] [u [expr {$x + 0.1}]] [u $y2]
-    label $net c $layer
-    port make $index
-    incr index
-}
+label_ports $ports $cell_top
 
 # p is no port, but the loop bench reaches it by name
 set y [expr {$p_strap + 20.0}]

@@ -57,51 +57,6 @@ set level(e)    19.5
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# Row of devices from the left diffusion edge x0, bottoms aligned at y
-proc hold_row {array x0 y entries} {
-    upvar 1 $array device
-    set edge $x0
-    set gap  0.0
-    foreach entry $entries {
-        lassign $entry inst model w l
-        set half [expr {($l + 0.58) / 2.0}]
-        set x [expr {$edge + $gap + $half}]
-        set device($inst) [device $inst $model $w $l $x [expr {$y + $w / 2.0}]]
-        set edge [expr {$x + $half}]
-        set gap  1.0
-    }
-}
-
-# Metal2 from a via point to y, ending on a via2 or a via1 if named
-proc hold_run {point y {end ""}} {
-    lassign $point x y0
-    vwire metal2 $x $y0 $y 0.32
-    if {$end ne ""} { $end $x $y }
-}
-
-# Strip tied on metal1 to a bar at y, stepped out past the gate pad
-proc hold_tie {device side end y} {
-    set strip [dict get $device $side]
-    set x [expr {$strip + ($side eq "left" ? -0.3 : 0.3)}]
-    set edge [dict get $device $end]
-    set inner [expr {$end eq "top" ? $edge - 0.32 : $edge + 0.32}]
-    rect metal1 $strip $edge $x $inner
-    rect metal1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $y
-}
-
-# Metal1 jumper between the facing strips of two neighbours at one end
-proc hold_jumper {left right end} {
-    set x1 [expr {[dict get $left right] - 0.115}]
-    set x2 [expr {[dict get $right left] + 0.115}]
-    if {$end eq "top"} {
-        set edge [expr {min([dict get $left top], [dict get $right top])}]
-        rect metal1 $x1 [expr {$edge - 0.3}] $x2 $edge
-    } else {
-        set edge [expr {max([dict get $left bottom], [dict get $right bottom])}]
-        rect metal1 $x1 $edge $x2 [expr {$edge + 0.3}]
-    }
-}
-
 # Joins every pin of a net at level y; metal3 levels get a via2 on each pin
 proc hold_connect {pins net layer y} {
     set xs {}
@@ -176,17 +131,17 @@ set y_top_in [expr {[lindex $switch_ring 0] + 1.0}]
 foreach entry $switches {
     lassign $entry inst model w l x left right gate
     set d [device $inst [set $model] $w $l $x [expr {$switch_top - $w / 2.0}]]
-    hold_run [gate_via $d bottom] $phase_y($gate) via2
+    strip_run [gate_via $d bottom] $phase_y($gate) via2
     set half [expr {($l + 0.58) / 2.0}]
     lappend ring_x($model) [expr {$x - $half - $ring_gap}] [expr {$x + $half + $ring_gap}]
     foreach side {left right} net [list $left $right] {
         switch -- $net {
             out    { lappend out_x [lindex [strip_via $d $side top] 0] }
             bottom { set bottom_via [strip_via $d $side top] }
-            vref   { hold_run [strip_via $d $side bottom] $band_y(vref) via2 }
+            vref   { strip_run [strip_via $d $side bottom] $band_y(vref) via2 }
             top_in {
                 set point [strip_via $d $side bottom]
-                hold_run $point $y_top_in via2
+                strip_run $point $y_top_in via2
                 lappend top_in_x [lindex $point 0]
             }
         }
@@ -287,8 +242,8 @@ foreach column $tier {
     lappend n_entries [list $n_inst $nfet $n_w $l]
     lappend p_entries [list $p_inst $hvt $p_w $l]
 }
-hold_row device $logic_x0 $y_nmos $n_entries
-hold_row device $logic_x0 $y_pmos $p_entries
+device_row device $logic_x0 $y_nmos bottom $n_entries
+device_row device $logic_x0 $y_pmos bottom $p_entries
 set n_bar [expr {[lindex $ring_n 0] + 0.3}]
 set p_bar [expr {[lindex $ring_p 1] - 0.3}]
 
@@ -309,11 +264,11 @@ for {set k 0} {$k < $count} {incr k} {
                 bar [list $n_bar $p_bar] {
             set inst [set ${row}_inst]
             switch -- $tag {
-                vss - vdd { hold_tie $device($inst) $side $far $bar }
+                vss - vdd { strip_tie $device($inst) $side $far $bar }
                 jumper {
                     if {$side eq "right"} {
                         set other [lindex $next [expr {$row eq "n" ? 1 : 3}]]
-                        hold_jumper $device($inst) $device($other) $far
+                        strip_jumper $device($inst) $device($other) $far
                     }
                 }
                 default { lappend ends [list $tag {*}[strip_via $device($inst) $side $end]] }
@@ -398,23 +353,7 @@ set ports [list \
     out    metal2 $x_out    $cell_top \
     vref   metal3 $x_label  $band_y(vref) \
     sample metal3 $x_label  $band_y(sample)]
-set index 1
-foreach {net layer x y} $ports {
-    if {$y == 0} {
-        set y1 0.0
-        set y2 0.4
-    } elseif {$y == $cell_top} {
-        set y1 [expr {$y - 0.4}]
-        set y2 $y
-    } else {
-        set y1 [expr {$y - 0.2}]
-        set y2 [expr {$y + 0.2}]
-    }
-    box [u [expr {$x - 0.1}]] [u $y1] [u [expr {$x + 0.1}]] [u $y2]
-    label $net c $layer
-    port make $index
-    incr index
-}
+label_ports $ports $cell_top
 
 # ----------------------------------------------------------------------------
 # Output
