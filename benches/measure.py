@@ -26,6 +26,10 @@ MOVE_CYCLE = 49            # input node averaged over cycle 49
 FRAME_CYCLES = 64
 FULL_SCALE = 0.5           # V
 FRAME_TOLERANCE = 0.05e-6  # s, on the spacing of frame starts
+HOLD_READ = 3.5 * CYCLE    # sample fall at cycle 60 to the read
+# A phase edge kicks vref and the switched nodes within nanoseconds, so a
+# level that the edge ends is read this far ahead of its crossing.
+EDGE_LEAD = 20e-9          # s
 
 
 # ----------------------------------------------------------------------------
@@ -298,7 +302,6 @@ def wakeup(folder):
 # ----------------------------------------------------------------------------
 LAG_REFERENCE = 1          # 0 nA frame after a 0 nA frame
 LAG_AFTER = 3              # 0 nA frame after a 10 nA frame
-LAG_LEAD = 20e-9           # s, read ahead of the fall of reset_integrator
 
 
 def lag(folder):
@@ -325,7 +328,7 @@ def lag(folder):
     }
     opened = {}
     for label, frame in (("reference", LAG_REFERENCE), ("after", LAG_AFTER)):
-        instant = starts[frame] - LAG_LEAD
+        instant = starts[frame] - EDGE_LEAD
         opened[label] = (value_at(time, vref, instant), value_at(time, vin - vref, instant))
         results[f"lag_in_{label}_mv"] = opened[label][1] * 1e3
         results[f"lag_vint_{label}_uv"] = value_at(time, vint - vin, instant) * 1e6
@@ -532,7 +535,6 @@ def noise(folder):
 # Sample-and-hold alone
 # ----------------------------------------------------------------------------
 HOLD_LEVELS = 6
-HOLD_READ = 3.5 * CYCLE    # sample fall to the read, as cycle 63.5 after cycle 60
 HOLD_GAIN = (0.9, 1.1)     # held step over ro_out step
 
 

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from measure import CYCLE, MeasureError  # noqa: E402
+from measure import CYCLE, EDGE_LEAD, HOLD_READ, MeasureError  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -29,12 +29,7 @@ SETTLE = 14 * CYCLE            # lead-in, and zero high between readout levels
 SAMPLE_DELAY = 1 * CYCLE       # zero fall to sample rise
 TRACK = 9 * CYCLE              # sample high
 TRANSFER = 11 * CYCLE          # zero low
-HOLD_READ = 3.5 * CYCLE        # sample fall to the read in cycle 63.5
 EDGE = 5e-9
-# A phase edge kicks vref and the switched nodes within nanoseconds, and
-# that kick belongs to the next stage, so the levels before an edge are
-# read this far ahead of its half-supply crossing.
-EDGE_LEAD = 20e-9
 VREF = 0.45
 FULL_SCALE_CURRENT = 10e-9
 

@@ -727,7 +727,8 @@ run of commit 7a2168f. Antenna and density rules were not run.
 The sample-and-hold's row is read by the ``hold`` bench: the drawn block
 alone, fed at six levels from vref to vref + 0.6 V through 32 kohm (the
 readout's output resistance in transfer, from an AC run of the extracted
-readout: 31.8 kohm at tt, 30.0 at slow and 33.5 at fast), with sample from
+readout that was not kept: 31.8 kohm at tt, 30.0 at slow and 33.5 at
+fast), with sample from
 a source of 5 ns edges through 1 kohm, high for 9 us as from cycle 51 to
 60, and Cadc of 1 pF. The held value is read 3.5 us after sample falls, as
 at cycle 63.5, against the endpoint line, in percent of the 0.5 V full

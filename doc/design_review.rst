@@ -360,8 +360,10 @@ and wakeup waveforms. The cases found and their coverage are listed below.
        readout returns to track two cycles before the integrator's reset
        opens.
      - minor
-     - The lag bench showed the path. After a 10 nA frame the readout's c
-       node (with Ccomp) returns from about 0.89 V to vref through
+     - The lag bench showed the path (a run at slow on the extracted
+       channel with zero at cycle 62 and the readout's inner nodes saved,
+       not kept). After a 10 nA frame the readout's c node (with Ccomp)
+       returns from about 0.89 V to vref through
        250 kohm, with a time constant of about 0.63 us at slow, and was
        still 24 mV high when reset opened. Its current lifted vref by
        45 uV through the 1 kohm source and pulled x by 0.7 mV, which Csa
@@ -430,3 +432,90 @@ below.
      - ``readout_csa_short`` and ``readout_csa_short_model`` in
        ``signoff/frontend.toml``; ``bias_startup_open`` in
        ``signoff/frontend.toml`` and ``signoff/bias.toml``.
+
+7 Review of the Fourth Landing
+------------------------------
+
+The OTA cell, the redrawn integrator, the drawn readout and the supply runs
+were read with their extraction and waveforms. The cases found and their
+coverage are listed below. Both are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-8
+     - ro_out dips to 0.420 V at the fast corner, under the 0.4355 V at
+       which the off-switch charge of L-3 was measured, and neither
+       ``make edge-charge`` nor ``make crossings`` was run again on the
+       drawn channel.
+     - minor
+     - Open. Both runs are to be repeated on the fully drawn channel, and
+       the edge fixed if the charge lost passes 0.01% of full scale. In
+       the CI run of commit 7a2168f, with every block drawn, ro_out dips
+       to 0.421 V at fast.
+     - None yet (datasheet section 12).
+   * - L-9
+     - The zero-input output at tt moved from -0.281% to -0.038% of full
+       scale when the integrator was redrawn and the readout drawn in one
+       step, and the cause was not isolated.
+     - minor
+     - Open. Two offset runs, each with one of the two blocks extracted
+       and the other from its schematic, are to name the cause. With
+       every block drawn it reads -0.032% at tt (CI run of commit
+       7a2168f, extracted).
+     - None yet.
+
+8 Fifth Review of the Plan (R5)
+-------------------------------
+
+The plan of a 16-channel array that shares one bias was read against the
+specification. Its findings bound work that is not built yet, so each is
+open and the array stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The in nodes sit at vref plus the integrator OTA's offset, about
+       3 mV standard deviation, so the range over 15 channels is about
+       twice the 5 mV budgeted for leakage between columns.
+     - serious
+     - Open. in_offset_mv from the offset bench, then an integrator OTA
+       of larger input-pair and mirror area.
+     - None yet.
+   * - R5-2
+     - A schematic array of separately extracted blocks holds no
+       capacitance between columns, so its crosstalk cannot see a
+       neighbour.
+     - serious
+     - Open. The schematic array's crosstalk counts the shared nodes and
+       says so; the drawn array adds column-edge shields and a
+       three-column extracted slice.
+     - None yet.
+   * - R5-3
+     - 15 more sink pairs on nbias would slow the bias's wake several
+       times, and no bench would show it.
+     - serious
+     - Open. A separate sink row with its own diode, clamped in
+       power-down, and an array start-up bench with all 32 OTA loads.
+     - None yet. The channel's start-up bench now loads the bias with
+       two whole OTAs.
+   * - R5-4
+     - Array runs beside the channel's would take CI past 30 minutes.
+     - serious
+     - Open for the array. The channel's supply rows now come first in
+       the locked order, so the active run starts at once.
+     - CI wall time in the README (1424 s in the CI run of commit
+       7a2168f).

@@ -443,9 +443,11 @@ bench on the layout as it then stood, not kept as runs.
 
 These failures were met while ``layout/sample_hold.tcl`` and
 ``layout/bias.tcl`` were drawn and while the frame-to-frame lag (review
-finding L-7) was removed. The lag figures come from runs of the lag bench
-(``benches/lag.spice``) with every block extracted, made while the timing
-was chosen and not kept.
+finding L-7) was removed. The hold figures come from runs of the ``hold``
+bench on the extracted sample-and-hold, and the lag figures from runs of
+the lag bench (``benches/lag.spice``) with every block extracted, both made
+while the design was chosen and not kept. The model and supply figures
+name their CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +490,9 @@ was chosen and not kept.
        (design review, L-7).
    * - ``model``
      - With the sample-and-hold drawn, the model's hold pedestal read
-       -1.05 mV at tt, against -0.116 mV with the schematic hold, while
+       -1.05 mV at tt in the CI run of commit 300856d (model from block
+       runs of the extracted blocks), against -0.116 mV with the
+       schematic hold, while
        the channel on transistors held 0.18 mV with dark current alone.
      - The bench read ro_out - vref at the half-supply crossing of
        sample, where the opening bottom-plate switch had already kicked
@@ -496,7 +500,7 @@ was chosen and not kept.
        output and input levels were read at their edges the same way.
      - Each stage level is read 20 ns ahead of its phase edge
        (``EDGE_LEAD``), with tests that plant such a kick. The pedestal
-       then reads 0.008 mV at tt.
+       then reads 0.008 mV at tt (CI run of commit 7a2168f).
    * - supply rows
      - With every analog block drawn, signoff still printed the two
        supply rows as met on the schematic.

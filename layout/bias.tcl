@@ -87,6 +87,25 @@ proc bias_bar {devices end} {
     return [expr {($edge + $outer) / 2.0}]
 }
 
+# Unmatched devices of a row: the gate and the signal strips on vias at the
+# inner end, toward the channel, and strips on the rail tied at the outer end
+proc bias_others {entries inner rail bar} {
+    upvar 1 device device pins pins
+    set outer [expr {$inner eq "top" ? "bottom" : "top"}]
+    foreach entry $entries {
+        lassign $entry inst model w l left gate right
+        set d $device($inst)
+        dict lappend pins $gate [gate_via $d $inner]
+        foreach side {left right} net [list $left $right] {
+            if {$net eq $rail} {
+                strip_tie $d $side $outer $bar
+            } else {
+                dict lappend pins $net [bias_via $d $side $inner]
+            }
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Degeneration resistor
 # ----------------------------------------------------------------------------
@@ -190,18 +209,7 @@ set x_gate [dict get $device(xm1) x]
 via1 $x_gate $y_gate
 dict lappend pins nbias [list $x_gate $y_gate]
 
-foreach entry $n_other {
-    lassign $entry inst model w l left gate right
-    set d $device($inst)
-    dict lappend pins $gate [gate_via $d top]
-    foreach side {left right} net [list $left $right] {
-        if {$net eq "vss"} {
-            strip_tie $d $side bottom $y_tap
-        } else {
-            dict lappend pins $net [bias_via $d $side top]
-        }
-    }
-}
+bias_others $n_other top vss $y_tap
 
 # ----------------------------------------------------------------------------
 # PMOS row
@@ -250,18 +258,7 @@ set x_gate [expr {([dict get $device(xm4a) right] + [dict get $device(xm4b) left
 via1 $x_gate $y_gate
 dict lappend pins pbias [list $x_gate $y_gate]
 
-foreach entry $p_other {
-    lassign $entry inst model w l left gate right
-    set d $device($inst)
-    dict lappend pins $gate [gate_via $d bottom]
-    foreach side {left right} net [list $left $right] {
-        if {$net eq "vdd"} {
-            strip_tie $d $side top $y_top_n
-        } else {
-            dict lappend pins $net [bias_via $d $side bottom]
-        }
-    }
-}
+bias_others $p_other bottom vdd $y_top_n
 
 # kick pull-up: XS1B under XS1A, gates joined between them and pull on
 # the left strips

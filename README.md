@@ -154,7 +154,7 @@ The channel runs at the typical corner, printing its figures, with
 
     make channel
 
-It runs the transfer, wakeup, noise, stability, offset and startup benches of `signoff/frontend.toml` side by side, one ngspice thread each, the offset bench at its nominal sample only, and prints each bench's figures and the rows that they feed. On 8 idle cores it took 159 s, led by the transfer run, once the sequencer and the layouts were built (about a minute more on a clean clone). The supply, model, sequencer and flow benches are left to `make test`.
+It runs the transfer, wakeup, noise, stability, offset and startup benches of `signoff/frontend.toml` side by side, one ngspice thread each, the offset bench at its nominal sample only, and prints each bench's figures and the rows that they feed. On 8 idle cores it took 159 s on commit 7a2168f (every block extracted), led by the transfer run, once the sequencer and the layouts were built (about a minute more on a clean clone). The supply, model, sequencer and flow benches are left to `make test`.
 
 The tests, which are `signoff run` on each configuration in signoff/ beside the project's own tests, run with
 
