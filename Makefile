@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow sequencer-cells layout layout-plot channel lag edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
+.PHONY: all rtl flow sequencer-cells layout layout-plot channel array array-equal lag zero-cause edge-charge linearity plots signoff unit test crossings crossing_cases clean FORCE
 
 all: rtl flow layout
 
@@ -88,6 +88,37 @@ $(CHANNEL_DIR)/%.txt: FORCE
 	  > $@ 2>&1 || { cat $@; echo "channel bench $* failed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Array at the typical corner
+# ----------------------------------------------------------------------------
+# The transfer bench runs its two mismatch samples and the start-up bench
+# its one run beside them, one thread each.
+ARRAY_CONFIG  := signoff/array.toml
+ARRAY_BENCHES := array_transfer array_startup
+ARRAY_DIR     := build/array
+
+array: rtl layout
+	rm -rf $(ARRAY_DIR)
+	mkdir -p $(ARRAY_DIR)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j$(words $(ARRAY_BENCHES)) \
+	  $(ARRAY_BENCHES:%=$(ARRAY_DIR)/%.txt); status=$$?; \
+	for bench in $(ARRAY_BENCHES); do \
+	  grep -h "^$$bench tt\|^row " $(ARRAY_DIR)/$$bench.txt || echo "$$bench: no figures"; \
+	done; \
+	echo "array wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+$(ARRAY_DIR)/%.txt: FORCE
+	@signoff sim $(ARRAY_CONFIG) $* --corner tt -j 2 --out $(ARRAY_DIR)/runs/$* \
+	  > $@ 2>&1 || { cat $@; echo "array bench $* failed" >&2; exit 1; }
+
+# Frames 2 and 3 at equal inputs, outside CI. Their difference is what the
+# time step leaves in the crosstalk figure.
+array-equal: rtl layout
+	signoff sim array_equal/array_equal.toml array_equal --corner tt -j 2 \
+	  --out $(ARRAY_DIR)/equal
+
+# ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
 CROSSINGS_CONFIG  := crossings/crossings.toml
@@ -152,11 +183,34 @@ build/lag/%.txt: FORCE
 	  > $@ 2>&1 || { cat $@; echo "lag run $* failed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Zero-input output by drawn block, outside CI
+# ----------------------------------------------------------------------------
+# The integrator alone drawn, the readout alone drawn and every block drawn,
+# at tt with no mismatch sample, two runs at a time. The bias and the
+# sample-and-hold are extracted in all three.
+ZERO_CASES := integrator_drawn readout_drawn drawn
+
+zero-cause: rtl layout
+	rm -rf build/zero
+	mkdir -p build/zero
+	@$(MAKE) --no-print-directory -k -j2 $(ZERO_CASES:%=build/zero/%.txt); status=$$?; \
+	for case in $(ZERO_CASES); do \
+	  echo "$$case: $$(grep -h '^zero tt' build/zero/$$case.txt)"; \
+	done; \
+	exit $$status
+
+build/zero/%.txt: FORCE
+	@signoff sim zero/$*.toml zero --corner tt --samples 0 -j 1 --out build/zero/runs/$* \
+	  > $@ 2>&1 || { cat $@; echo "zero run $* failed" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Off-switch leakage at the ro_out edges, fast corner
 # ----------------------------------------------------------------------------
-# Kept out of signoff/ so that CI does not run it at every corner.
+# Kept out of signoff/ so that CI does not run it at every corner. Every
+# block is simulated from its extracted layout, and the deck reads the off
+# switches' currents from replicas, because extracted devices are renumbered.
 edge-charge: rtl layout
-	signoff sim edge/edge.toml edge_charge --corner fast --schematic
+	signoff sim edge/edge.toml edge_charge --corner fast -j 1 --out build/edge
 
 # ----------------------------------------------------------------------------
 # Model linearity record and wake cycles, outside CI
@@ -188,13 +242,15 @@ plots:
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-# The configurations run side by side. The channel's active run with the
-# routed sequencer is its longest, and its rows come late in the locked order,
-# so the channel gets every core. The drawn blocks start while the flow runs,
-# because only the channel reads it. signoff run exits 0 on PASS and OPEN,
-# and every verdict line is checked once all have finished.
+# The configurations run side by side. The array's six transfer runs are the
+# longest and need no flow, so they start with the drawn blocks while the
+# flow runs. The channel and the array's power-down run wait for the routed
+# sequencer. The channel's active run is its longest and its supply rows come
+# first in the locked order, so the channel gets every core. signoff run
+# exits 0 on PASS and OPEN, and every verdict line is checked once all have
+# finished.
 SIGNOFF_NAMES := $(notdir $(SIGNOFF_CONFIGS:.toml=))
-signoff_jobs   = $(if $(filter frontend,$(1)),8,2)
+signoff_jobs   = $(if $(filter frontend,$(1)),8,$(if $(filter array,$(1)),7,2))
 
 signoff: rtl layout
 	mkdir -p build
@@ -212,7 +268,7 @@ signoff: rtl layout
 	    || { echo "signoff $$name: no PASS or OPEN verdict"; exit 1; }; \
 	done
 
-build/signoff-frontend.log: build/flow/sequencer.cdl build/flow/sequencer.cells.toml
+build/signoff-frontend.log build/signoff-array_power_down.log: build/flow/sequencer.cdl build/flow/sequencer.cells.toml
 
 build/signoff-%.log: FORCE
 	@echo "signoff run signoff/$*.toml started"

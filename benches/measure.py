@@ -251,13 +251,22 @@ def transfer(folder):
     }
 
 
+OFFSET_CYCLE = 25          # in - vref averaged over cycle 25
+
+
 def offset(folder):
+    """Held output at zero input, and the in node against vref in the middle
+    of the same frame, where the integrator OTA's own offset holds it."""
     table = read_table(os.path.join(folder, "offset.dat"))
+    time = column(table, "time")
     starts = frame_starts(table)
     if not starts:
         raise MeasureError("no frame started")
     held = held_outputs(table, starts[:1])[0]
-    return {"zero_output_pct": 100.0 * held / FULL_SCALE}
+    window = (starts[0] + OFFSET_CYCLE * CYCLE, starts[0] + (OFFSET_CYCLE + 1) * CYCLE)
+    in_offset = (mean_over(time, column(table, "v(in)"), *window)
+                 - mean_over(time, column(table, "v(vref)"), *window))
+    return {"zero_output_pct": 100.0 * held / FULL_SCALE, "in_offset_mv": in_offset * 1e3}
 
 
 # A sequencer whose phases went wrong is refused rather than read.
@@ -607,6 +616,220 @@ def edge_charge(folder):
     return results
 
 
+# ----------------------------------------------------------------------------
+# 16-channel array on shared lines
+# ----------------------------------------------------------------------------
+ARRAY_CHANNELS = 16
+ARRAY_VICTIM = 7           # at 10 nA in every frame
+ARRAY_CURRENT = 10e-9      # A, the other channels' step into frame 3
+ARRAY_FAR = 15             # far column, last on every phase line
+PHASE_LINES = ("power_down", "reset_integrator", "zero", "sample")
+
+
+def array_held(table, time, starts):
+    """out - vref of every channel in the middle of cycle 63 of each frame,
+    as held[frame][channel]."""
+    vref = column(table, "v(vref)")
+    outputs = [column(table, f"v(out{channel})") - vref for channel in range(ARRAY_CHANNELS)]
+    return [[value_at(time, output, start + READ_CYCLE * CYCLE) for output in outputs]
+            for start in starts]
+
+
+def array_starts(table, time, level, release, count):
+    """The first count frame starts after the release, on the far column's
+    reset line, whose edge is the latest of the array."""
+    far_reset = column(table, f"v(xarray.reset_integrator{ARRAY_FAR})")
+    starts = [start for start in crossings(time, far_reset, level, "fall") if start > release]
+    if len(starts) < count:
+        raise MeasureError(f"{len(starts)} frame starts after wake, {count} needed")
+    check_frame_spacing(starts[:count])
+    return starts[:count]
+
+
+def edge_times(time, line, high):
+    """10 to 90% times of every full rising and falling edge of a logic
+    line whose high level is high."""
+    low_level, high_level = 0.1 * high, 0.9 * high
+    times = []
+    for edge, first, last in (("rise", low_level, high_level), ("fall", high_level, low_level)):
+        ends = crossings(time, line, last, edge)
+        begins = crossings(time, line, first, edge)
+        for end in ends:
+            before = [begin for begin in begins if begin <= end]
+            if before:
+                times.append(end - before[-1])
+    return times
+
+
+def array_transfer(folder):
+    """Frames 1 to 3 after wake on the far column's reset line. Channel 7
+    is at 10 nA throughout, the others at 0 nA in frames 1 and 2 and at
+    10 nA in frame 3."""
+    table = read_table(os.path.join(folder, "array_frames.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    release = single_release(table, time, level)
+    starts = array_starts(table, time, level, release, 4)
+
+    held = array_held(table, time, starts[:3])
+    first, zero_frame, step_frame = held
+    victim = ARRAY_VICTIM
+    if zero_frame[victim] < 0.5 * FULL_SCALE:
+        raise MeasureError(f"channel {victim} holds {zero_frame[victim]:.3g} V, not near full scale")
+    others = [channel for channel in range(ARRAY_CHANNELS) if channel != victim]
+
+    gains = np.array([(step_frame[channel] - zero_frame[channel]) / ARRAY_CURRENT for channel in others])
+    if np.min(gains) <= 0:
+        raise MeasureError("a channel's output did not rise with its input")
+    zeros = [100.0 * zero_frame[channel] / FULL_SCALE for channel in others]
+    worst_zero = max(zeros, key=abs)
+
+    # in - vref over cycle 25 of frame 2
+    vref = column(table, "v(vref)")
+    window = (starts[1] + 25 * CYCLE, starts[1] + 26 * CYCLE)
+    in_offsets = np.array([mean_over(time, column(table, f"v(in{channel})") - vref, *window)
+                           for channel in range(ARRAY_CHANNELS)])
+
+    high = 2.0 * level
+    edges = []
+    for line in PHASE_LINES:
+        found = edge_times(time, column(table, f"v(xarray.{line}{ARRAY_FAR})"), high)
+        if not found:
+            raise MeasureError(f"no full edge on {line} at column {ARRAY_FAR}")
+        edges += found
+
+    shift = 100.0 * (step_frame[victim] - zero_frame[victim]) / FULL_SCALE
+    return {
+        "crosstalk_pct": abs(shift),
+        "crosstalk_shift_pct": shift,
+        "gain_sigma_pct": 100.0 * float(np.std(gains, ddof=1)) / float(np.mean(gains)),
+        "transimpedance_mean_mohm": float(np.mean(gains)) / 1e6,
+        "zero_output_pct": worst_zero,
+        "wake_start_us": (starts[0] - release) / 1e-6,
+        "wake_error_pct": 100.0 * abs(first[victim] - zero_frame[victim]) / abs(zero_frame[victim]),
+        "idd_active_ua": mean_over(time, supply_current(table), starts[2], starts[3]) * 1e6,
+        "in_offset_sigma_mv": float(np.std(in_offsets, ddof=1)) * 1e3,
+        "in_offset_range_mv": float(np.max(in_offsets) - np.min(in_offsets)) * 1e3,
+        "phase_edge_ns": max(edges) / 1e-9,
+    }
+
+
+def array_equal(folder):
+    """Frames 2 and 3 of a run whose inputs are equal in both, the worst
+    channel's difference of full scale."""
+    table = read_table(os.path.join(folder, "array_frames.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    starts = array_starts(table, time, level, single_release(table, time, level), 3)
+    _, second, third = array_held(table, time, starts)
+    differences = [100.0 * abs(b - a) / FULL_SCALE for a, b in zip(second, third)]
+    return {
+        "equal_frames_pct": max(differences),
+        "equal_frames_victim_pct": differences[ARRAY_VICTIM],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Shared bias and sink row
+# ----------------------------------------------------------------------------
+ROW_LOADS = ([f"i(vmeas_int{channel})" for channel in range(16)]
+             + [f"i(vmeas_readout{channel})" for channel in range(16)])
+ROW_REFERENCES = ("i(vmeas_ref_int)", "i(vmeas_ref_readout)")
+SUPPLY_RAMPS = ("short", "long")     # 1 us and 100 us, one file each
+RAMP_CHECK = 20e-6         # s after the end of the supply ramp
+WAKE_CHECK = 2e-6          # s after the wake
+
+
+def array_startup(folder):
+    """Every OTA load of the sink row against its own settled current, 20 us
+    after each supply ramp and 2 us after the wake that follows it."""
+    figures = read_figures(os.path.join(folder, "run.log"))
+    results = {}
+    worst = 0.0
+    settled_loads = []
+    outputs = []
+    for ramp in SUPPLY_RAMPS:
+        table = read_table(os.path.join(folder, f"array_startup_{ramp}.dat"))
+        time = column(table, "time")
+        settle_from = time[-1] - SETTLED_WINDOW
+        ramp_end = figure(figures, f"ramp_end_{ramp}_us") * 1e-6
+        wake = figure(figures, f"wake_{ramp}_us") * 1e-6
+        checks = {"ramp": ramp_end + RAMP_CHECK, "wake": wake + WAKE_CHECK}
+        if not time[0] < checks["ramp"] < wake:
+            raise MeasureError(f"{ramp} ramp: the wake at {wake:.4g} s comes before the ramp check")
+        if checks["wake"] >= settle_from:
+            raise MeasureError(f"{ramp} ramp: the wake check lies in the settled window")
+
+        errors = dict.fromkeys(checks, 0.0)
+        for name in ROW_LOADS:
+            current = column(table, name)
+            settled = mean_over(time, current, settle_from, time[-1])
+            settled_loads.append(settled)
+            for check, instant in checks.items():
+                reading = value_at(time, current, instant)
+                if settled < BIAS_STARTED:
+                    # A load that never starts settles at leakage and would
+                    # compare well with itself.
+                    errors[check] = 100.0
+                else:
+                    errors[check] = max(errors[check], 100.0 * abs(reading - settled) / settled)
+        for check, instant in checks.items():
+            results[f"{check}_error_{ramp}_pct"] = errors[check]
+            results[f"{check}_check_{ramp}_us"] = instant / 1e-6
+        worst = max(worst, *errors.values())
+
+        outputs += [mean_over(time, column(table, name), settle_from, time[-1]) for name in ROW_REFERENCES]
+
+    results["settle_error_pct"] = worst
+    results["bias_output_ua"] = float(np.mean(outputs)) / 1e-6
+    results["ibias_min_ua"] = min(settled_loads) / 1e-6
+    results["ibias_max_ua"] = max(settled_loads) / 1e-6
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Powered-down array with the routed sequencer
+# ----------------------------------------------------------------------------
+# One clock period, from half a period after the edge of 2 us that takes the
+# reset synchronizer through and closes the input gate
+ARRAY_POWER_DOWN_WINDOW = (2.5 * CYCLE, 3.5 * CYCLE)
+ARRAY_POWER_DOWN_DRIFT = 0.05      # of the mean, between the window's halves
+
+
+def array_power_down(folder):
+    """Mean supply current of the powered-down array and the routed
+    sequencer over one clock period after the input gate has closed. A run
+    in which run rose, power_down fell at the sequencer or at the far
+    column, the gate opened in the window, or the window's two halves differ
+    by more than 5% of the mean is refused."""
+    table = read_table(os.path.join(folder, "array_power_down.dat"))
+    time = column(table, "time")
+    level = logic_level(table)
+    start, stop = ARRAY_POWER_DOWN_WINDOW
+    if time[-1] < stop:
+        raise MeasureError(f"run ends at {time[-1] / 1e-6:.3g} us, before {stop / 1e-6:.3g} us")
+    if float(np.max(column(table, "v(run)"))) > level:
+        raise MeasureError("run rose during the power-down run")
+    for name in ("power_down", f"xarray.power_down{ARRAY_FAR}"):
+        line = column(table, f"v({name})")
+        if crossings(time, line, level, "fall") or float(np.min(line)) < level:
+            raise MeasureError(f"{name} fell during the power-down run")
+
+    inside = (time >= start) & (time <= stop)
+    if float(np.min(column(table, "v(xsequencer.clock_input)")[inside])) < level:
+        raise MeasureError("the sequencer's input gate is open in the window")
+
+    current = supply_current(table)
+    mean = mean_over(time, current, start, stop)
+    if mean == 0.0:
+        raise MeasureError("no supply current in the window")
+    middle = 0.5 * (start + stop)
+    drift = (mean_over(time, current, middle, stop) - mean_over(time, current, start, middle)) / abs(mean)
+    if abs(drift) > ARRAY_POWER_DOWN_DRIFT:
+        raise MeasureError(f"window not settled, its halves differ by {100.0 * drift:.3g}% of the mean")
+    return {"idd_pd_na": mean * 1e9, "idd_pd_drift_pct": 100.0 * drift}
+
+
 BENCHES = {
     "transfer": transfer,
     "offset": offset,
@@ -621,6 +844,10 @@ BENCHES = {
     "noise": noise,
     "edge_charge": edge_charge,
     "hold": hold,
+    "array_transfer": array_transfer,
+    "array_equal": array_equal,
+    "array_startup": array_startup,
+    "array_power_down": array_power_down,
 }
 
 

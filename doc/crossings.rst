@@ -53,7 +53,7 @@ transistors.
 The corners are defined in ``crossings/crossings.toml``, which includes
 ``signoff/frontend.toml`` and adds only these four corners. Cells, benches,
 schematics and layout keys therefore come from the sign-off configuration,
-and the drawn integrator is simulated from its layout here too. The file lies
+and every drawn block is simulated from its layout here too. The file lies
 outside ``signoff/``, so CI does not run it, and the locked tt, slow and fast
 corners are unchanged.
 
@@ -63,7 +63,7 @@ corners are unchanged.
 Each block is run with its shortest bench, once, with no mismatch sample. The
 transfer bench is also run at fast_low_supply, where headroom and leakage are
 worst together. The run times below are those of one ngspice run on one
-thread in the run that section 5 discusses.
+thread in the run that section 5 discusses, with two cases at a time.
 
 .. list-table::
    :header-rows: 1
@@ -77,21 +77,21 @@ thread in the run that section 5 discusses.
      - ``startup``
      - Bias alone with its OTA loads. Supply ramp, power-down and wake, at
        tramp = 1 us and 100 us as the row bias_startup asks.
-     - 1 to 3 s a ramp
+     - 6 s for both ramps
    * - integrator and readout OTAs
      - ``stability``
      - Loop gain of each OTA in each feedback phase, Tian's method, AC.
-     - 29 to 40 s
+     - 23 to 38 s
    * - sample_hold
      - ``offset``
      - Whole channel, wake through the synchronizers and one frame (73 us),
        zero input.
-     - 39 to 63 s
+     - 18 to 28 s
    * - channel
      - ``transfer``
      - Whole channel, a settling frame and six frames at 0 to 10 nA
        (457 us), at fast_low_supply only.
-     - 230 s
+     - 129 s
 
 The sample and hold has no bench of its own. Of the channel benches that
 switch it, ``offset`` simulates 73 us against 247 us for ``wakeup`` and
@@ -101,13 +101,10 @@ switch it. ``offset`` is therefore the shortest run that exercises the hold.
 3 Run
 -----
 
-The integrator is drawn, and ``signoff/frontend.toml`` gives it a layout key,
-so every bench that contains it simulates its extracted netlist
-(capacitance only, extracted by signoff from ``build/layout/integrator.gds``).
-The bias, readout and sample and hold are simulated from their schematics,
-with junction areas and the estimated wire loads of their own files. The OTA
-inside the readout comes from ``circuits/ota.spice``, which is shared with
-the drawn integrator and carries no estimated wire load. The closing line of
+Every block is drawn, and ``signoff/frontend.toml`` gives each a layout key,
+so every bench simulates the extracted netlists (capacitance only, extracted
+by signoff from ``build/layout/BLOCK.gds``). The wiring between the blocks
+keeps the estimated loads of ``circuits/channel.spice``. The closing line of
 every case names the blocks taken from their schematics, and section 4 lists
 them by bench.
 
@@ -117,8 +114,9 @@ One command remakes the cases and the tables:
 
     make crossings
 
-It builds the sequencer and the integrator layout, runs the 13 cases four at
-a time, and records the commit, the start, the wall time and the CPU time of
+It builds the sequencer and the four layouts, runs the 13 cases four at a
+time (``CROSSING_JOBS`` sets the number, and the run of section 4 used two),
+and records the commit, the start, the wall time and the CPU time of
 the cases in ``build/crossings/run.txt``. Each case is one call of
 ``signoff sim``, for example
 
@@ -149,14 +147,10 @@ the tables.
 5 Discussion
 ------------
 
-This section reads the run named in section 4, with the drawn integrator.
-Every judged row is met at every crossing. To tell the layout apart from the
-changes to the benches and the sequencer since the first crossing run (all
-schematic), the offset bench at the four corners and the transfer bench at
-fast_low_supply were also run with the integrator's schematic
-(``signoff sim ... --schematic``, on commit db04e28, whose schematic
-netlists are those of the run in section 4). The figures that moved are
-compared below.
+This section reads the run named in section 4, in which every block is
+simulated from its extracted layout. Every judged row is met at every
+crossing. The figures that moved most since the previous crossing run
+(commit c0492ac, in which only the integrator was drawn) are compared below.
 
 .. list-table::
    :header-rows: 1
@@ -164,71 +158,60 @@ compared below.
 
    * - Figure
      - Corner
-     - Extracted integrator
-     - Schematic integrator
+     - Every block drawn
+     - Integrator alone drawn
    * - zero_output_pct
      - slow_high_supply
+     - -0.013752
      - -0.23071
-     - 0.015826
    * - zero_output_pct
      - fast_low_supply
+     - 0.009452
      - -0.23949
-     - 0.044503
    * - zero_output_pct
      - slow_low_rc
+     - -0.0059353
      - -0.17977
-     - 0.032024
    * - zero_output_pct
      - fast_high_rc
+     - 0.0058807
      - -0.20451
-     - 0.033214
+   * - pm_readout_deg
+     - fast_low_supply
+     - 74.88
+     - 76.578
    * - transimpedance_mohm
      - fast_low_supply
+     - 55.956
      - 55.876
-     - 56.408
-   * - inl_pct
-     - fast_low_supply
-     - 0.01868
-     - 0.020186
-   * - input_move_uv
-     - fast_low_supply
-     - 433.27
-     - 427.43
    * - ro_out_min_v
      - fast_low_supply
+     - 0.42583
      - 0.42835
-     - 0.42807
 
-With the extracted integrator the nominal held output at zero input moves by
-about -0.25% of full scale (about -1.3 mV) at every crossing and changes
-sign. The same shift is seen at the sign-off corners. Removing the extracted
-wiring capacitance of reset_n and reset_integrator from the netlist of the
-typical offset run brings the figure back from -0.26% to -0.05%, so the
-slower edges of the drawn reset drivers change the charge split at reset
-release that the dummy switch was sized for on the schematic. The shift
-stays inside the 1.5 mV reset-injection line of the zero-output budget, and
-the worst nominal figure, -0.24% at fast_low_supply, stands 1.76 points
-inside the row's 2% limit. Note that the row itself is judged at sign-off on
-its mismatch statistic, which this run does not give.
+The nominal held output at zero input now lies between -0.014% and 0.010%
+of full scale at every crossing, against about -0.2% before. The earlier shift
+came from the first integrator layout, whose reset lines carried 45 to 91 fF
+of wiring each and changed the charge at reset release. The redrawn
+integrator carries 4 to 19 fF there, and each drawn block now adds about
+-0.024% at tt (finding L-9 of doc/design_review.rst, ``make zero-cause``).
+Note that the row itself is judged at sign-off on its mismatch statistic,
+which this run does not give.
 
-The transimpedance at fast_low_supply falls by 0.9% with the layout, to
-55.88 Mohm, 3.1 Mohm under its upper limit, mostly through the 6.9 fF that
-the drawn wiring adds between in and vint. The integral nonlinearity stays
-near 0.02% and the input node moves 433 uV. The integrator's phase margin is
-lowest at fast_low_supply, 85.9 deg, against 87.4 deg from the schematic in
-the first crossing run. The readout, still a schematic, keeps its lowest
-margin of 76.6 deg at the same corner. The settle error of the bias is at
-most 3.7e-14% at every crossing, which is zero to the precision of the
-simulation.
+The readout's phase margin is lowest at fast_low_supply, 74.9 deg with the
+drawn readout against 76.6 deg from its schematic, and the integrator's
+lowest is 87.1 deg at the same corner. The transimpedance at fast_low_supply
+is 55.96 Mohm, 3.0 Mohm under its upper limit, with an integral
+nonlinearity of 0.018% and an input move of 432 uV. The settle error of the
+bias is at most 2.3e-9% at every crossing, which is zero to the precision
+of the simulation.
 
-The output ro_out peaks at 1.104 V at fast_low_supply, 0.52 V under the
-supply. Its lowest value over the last frame is 0.428 V with either
-integrator netlist, at the zero edges. The edge-charge run at the fast
-corner (``make edge-charge``) bounds what the off switches lose in such a
-dip at 0.67 uV of held output. A dip 7 mV deeper raises the subthreshold
-leakage of those switches by about 1.2 times (an estimate with a slope
-factor of 1.3 at 70 C, not a run at this corner), so the bound stays two
-orders of magnitude under the 50 uV that the edge-charge run allows.
+The output ro_out peaks at 1.102 V at fast_low_supply, 0.52 V under the
+supply. Its lowest value over the last frame is 0.426 V, when zero falls.
+The edge-charge run at the fast corner (``make edge-charge``), where ro_out
+falls further, to 0.421 V, bounds what the off switches lose while ro_out
+is under 0.45 V at 0.70 uV of held output, against the 50 uV that the run
+allows (finding L-8).
 
 6 Figures
 ---------

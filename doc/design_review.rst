@@ -438,7 +438,7 @@ below.
 
 The OTA cell, the redrawn integrator, the drawn readout and the supply runs
 were read with their extraction and waveforms. The cases found and their
-coverage are listed below. Both are open.
+coverage are listed below. Both are closed with no circuit change.
 
 .. list-table::
    :header-rows: 1
@@ -455,21 +455,51 @@ coverage are listed below. Both are open.
        ``make edge-charge`` nor ``make crossings`` was run again on the
        drawn channel.
      - minor
-     - Open. Both runs are to be repeated on the fully drawn channel, and
-       the edge fixed if the charge lost passes 0.01% of full scale. In
-       the CI run of commit 7a2168f, with every block drawn, ro_out dips
-       to 0.421 V at fast.
-     - None yet (datasheet section 12).
+     - No circuit change. On the drawn channel at the fast corner ro_out
+       falls to 0.421 V for about 30 ns when zero falls, and stays between
+       0.436 and 0.45 V for 1.5 us after zero rises, 1,580 ns in all. In
+       that time the off switches on x and p lose 0.014 and 0.015 aC and
+       the switch on out 1.85 aC (almost all junction current that flows
+       with or without the dip), so the held output moves by 0.70 uV at
+       most, 0.00014% of full scale against a bound of 0.01%. Extracted
+       devices are renumbered, so the deck reads each switch from a replica
+       of its extracted size whose terminals follow the channel's nodes
+       through sensing sources. On the schematic the replicas gave the
+       device probes' currents to within 1e-17 A. Every crossing case was
+       run again with all four blocks extracted and every judged row is
+       met. ro_out falls to 0.426 V there, at fast_low_supply.
+     - ``make edge-charge`` (``edge/edge_charge.spice``, wake and one
+       frame at 10 nA, fast corner, every block extracted) and
+       ``make crossings CROSSING_JOBS=2`` (13 cases,
+       ``doc/crossings_figures.rst``), both on the working tree on top of
+       9a565b0; ``tests/test_measure.py`` (``test_edge_charge_*``).
    * - L-9
      - The zero-input output at tt moved from -0.281% to -0.038% of full
        scale when the integrator was redrawn and the readout drawn in one
        step, and the cause was not isolated.
      - minor
-     - Open. Two offset runs, each with one of the two blocks extracted
-       and the other from its schematic, are to name the cause. With
-       every block drawn it reads -0.032% at tt (CI run of commit
-       7a2168f, extracted).
-     - None yet.
+     - No circuit change. Both figures are the mean less 3 sigma of 20
+       samples, which follows the nominal figure. The integrator's redraw
+       moved it. Its first layout carried 45 to 91 fF of wiring on each
+       reset line, and its script of commit 72595fc, rebuilt and run with
+       the readout's schematic, gives -0.244% nominal at tt. The redrawn
+       integrator carries 4 to 19 fF there. Nominal at tt, the integrator
+       alone drawn gives +0.0097%, the readout alone drawn +0.0112% and
+       both -0.0142%, so each drawn block now adds about -0.024%
+       (-0.12 mV). The integrator's part is charge at reset release and
+       shows in vint - vsum before zero falls (0.055 mV drawn, 0.179 mV
+       from the schematic). The readout's part arises at the zero edge and
+       shows in (ro_out - vref) - (vint - vsum) before sample falls
+       (-0.116 mV drawn, +0.003 mV from the schematic). With the
+       wiring capacitance of the reset lines taken out of the integrator's
+       extracted netlist, or that of the zero input, its delay taps and
+       the phase lines out of the readout's, each stage comes within 2 uV
+       of its schematic figure.
+     - ``make zero-cause`` (``zero/integrator_drawn.toml``,
+       ``zero/readout_drawn.toml`` and ``zero/drawn.toml``, with the
+       stage split of ``zero/zero.spice``, tt, no mismatch sample, working
+       tree on top of 9a565b0). The runs of the older layout and of the
+       netlists without wiring were made once by hand and are not kept.
 
 8 Fifth Review of the Plan (R5)
 -------------------------------

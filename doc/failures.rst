@@ -510,3 +510,47 @@ name their CI runs.
        made by flow/cells.sh from the routed netlist) with their kit
        layouts extracted. The active run took 1138 s instead of 987 s in
        the CI runs of commits 300856d and fec670c.
+
+6 Array of 16 Channels
+----------------------
+
+The failures below were met while the array and its benches were built.
+Their figures come from single runs of the array benches at tt with no
+mismatch sample (``signoff sim ... --samples 0``), made while the bench was
+tuned and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - array bench
+     - The array transfer run took 21 minutes at tt on one thread with
+       12,667 time steps, and six such runs with the channel's sign-off
+       would not fit in CI.
+     - About 100 ms a step for 16 extracted columns, and more than half of
+       the steps sit on the 5 ns edges of the 1 MHz bench clock.
+     - reltol = 1e-3 in signoff/array.toml (9,830 steps, 16 minutes under
+       load). The held outputs moved by under 0.001% of full scale against
+       reltol = 1e-4.
+   * - array bench
+     - With the bench clock made by a digital oscillator (d_osc), so that
+       its edges set no analog breakpoints, the run was 30% shorter but
+       stopped at 199 us with the co-simulation's "time reversal" error.
+     - The oscillator schedules its edges ahead, so an analog step that
+       ends on a clock edge can be rejected after the co-simulated
+       sequencer has already been advanced to it, and Icarus cannot step
+       back.
+     - The analog bench clock of the channel's benches is kept. Its edges
+       reach the sequencer through the adc_bridge, and no run with it has
+       stopped this way.
+   * - array bench
+     - With steps of up to 100 ns the two frames at equal inputs
+       (``make array-equal``) read 0.0128% of full scale apart, against
+       the 0.005% that the crosstalk figure needs.
+     - The integration ramps are taken in steps long enough that the
+       error of the held output changes from frame to frame.
+     - Steps of up to 50 ns, as in the channel's benches.

@@ -202,6 +202,27 @@ def test_offset_sign_kept(tmp_path):
     assert measure.offset(str(tmp_path))["zero_output_pct"] == pytest.approx(-0.8, rel=1e-3)
 
 
+def in_offset_run(offset, vref_step=0.0):
+    """in sits offset above vref over cycle 25 and elsewhere at vref, and
+    vref itself steps by vref_step at the frame start."""
+    columns, starts = channel_run(RELEASE, 1, [0.0])
+    time = columns["time"]
+    vref = np.where(time >= starts[0], 0.45 + vref_step, 0.45)
+    window = (time >= starts[0] + 24.9 * US) & (time <= starts[0] + 26.1 * US)
+    columns["v(vref)"] = vref
+    columns["v(in)"] = np.where(window, vref + offset, vref + 0.010)
+    return columns
+
+
+@pytest.mark.parametrize("offset", [-2.7e-3, 1.3e-3])
+def test_in_offset_against_vref_at_cycle_25(tmp_path, offset):
+    # in is 10 mV off outside cycle 25 and vref has moved by 40 mV, so a
+    # wrong cycle, a missing vref or a swapped sign each miss by far.
+    write_table(tmp_path / "offset.dat", in_offset_run(offset, vref_step=0.04))
+    result = measure.offset(str(tmp_path))
+    assert result["in_offset_mv"] == pytest.approx(offset * 1e3, abs=0.05)
+
+
 @pytest.mark.parametrize("first", [0.495, 0.505])
 def test_wakeup_known_answers(tmp_path, first):
     def supply(time):
