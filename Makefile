@@ -234,10 +234,12 @@ linearity: rtl layout
 # the last linearity run; the datasheet names the runs.
 PLOT_TRANSFER_RUN ?= build/signoff/frontend
 PLOT_WAKEUP_RUN   ?= build/signoff/frontend
+PLOT_ARRAY_RUN    ?= build/signoff/array
 
 plots:
 	$(PYTHON) doc/plot_figures.py $(PLOT_TRANSFER_RUN) $(PLOT_WAKEUP_RUN) doc/figures \
 	  $(LINEARITY_DIR)/linearity_record.txt
+	$(PYTHON) doc/plot_array.py $(PLOT_ARRAY_RUN) doc/figures
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

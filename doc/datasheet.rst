@@ -12,7 +12,8 @@ The channel integrates a photodetector current of 0 to 10 nA for 50 us on a
 1 pF cap_mim_m3_1 capacitor and delivers the result as a held voltage, out -
 vref, at 50 Mohm (0.5 V full scale) to a column ADC. It is built at
 transistor level on SKY130 and runs from one 1.62 to 1.98 V supply over -20
-to 70 C.
+to 70 C. Sixteen channels form an array that shares one bias, one vref
+input, one sequencer and one supply (section 12).
 
 The integrator is a folded-cascode OTA with PMOS inputs whose non-inverting
 input sits at vref. Its output (vint) is read against its own inverting input
@@ -124,7 +125,7 @@ conditions of every bench.
 Every row of the specification is given below with its limit and its
 figure at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
 -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come
-from the CI run of commit 7a2168f (``.ci/run`` on a clean clone, which runs
+from the CI run of commit fae249a (``.ci/run`` on a clean clone, which runs
 ``make test``). In the Netlist column, extracted means the channel with all
 four analog blocks from their extracted layouts (capacitance only) and the
 sequencer co-simulated in Icarus. Routed means the same channel with the
@@ -383,10 +384,9 @@ the channel kicks vref by up to 17 mV at tt, 10 mV at slow and 25 mV at fast
 reset_integrator and sample rise. vref is back within 0.1 mV about 3 us
 later, well before the hold instant at cycle 60, and within 0.05 mV at cycle
 63 where out - vref is read, so the figures of section 4 include the kicks.
-A source of lower impedance is better. A 16-channel array that shares one
-vref sees the kicks of all its channels at the same edges, so the shared
-source must hold 16 times the charge within the same time (its impedance
-about 16 times lower, about 60 ohm, for the same kick).
+A source of lower impedance is better. The 16-channel array of section 12
+kicks its shared vref with all its channels at the same edges, so its vref
+pin is specified for a source of 62.5 ohm or less (1 kohm / 16).
 
 8 Noise
 -------
@@ -676,7 +676,7 @@ ring the PMOS row.
    :width: 70%
 
 The table below gives the sign-off of each drawn block alone from the CI
-run of commit 7a2168f. Antenna and density rules were not run.
+run of section 4. Antenna and density rules were not run.
 
 .. list-table::
    :header-rows: 1
@@ -780,13 +780,252 @@ layout budget of the design, from the netlists that signoff extracted
      - 32.7, 23.0
      -
 
-12 Open Items
+12 Array of 16 Channels
+-----------------------
+
+Sixteen channels stand side by side as columns of 120 um, about 1.92 mm in
+all, and share one bias, one vref input, one sequencer and one supply. Each
+column holds the channel's drawn integrator, readout and sample-and-hold,
+joined as in the channel. The bias, its sink row and the phase drivers sit
+at the left end. The detectors and the 16 column ADCs belong to the
+testbench, as in the channel.
+
+.. code-block:: text
+
+                      vref pin (source of 62.5 ohm at most), strapped across the array, 20 ohm end to end
+                        |
+     sequencer ---> +---+--------------+---------------+---------------+-- ... --+---------------+
+     power_down     | phase drivers    | column 0      | column 1      |         | column 15     |
+     reset_integ.   | (4 tapered       | integrator    | integrator    |         | integrator    |
+     zero, sample   |  chains) --------+-> 4 phase lines, 150 ohm and 0.5 pF each ------------->|
+                    | bias (channel's) | readout       | readout       |         | readout       |
+                    |   | 2 x 2 uA     | sample_hold   | sample_hold   |         | sample_hold   |
+                    | sink row: diode, |   ^   ^       |   ^   ^       |         |   ^   ^       |
+                    | 32 sinks of 2 uA +---+---+-------+---+---+-------+-- ... --+---+---+       |
+                    |                  | 32 bias lines, one per OTA, 0.2 pF each                 |
+                    +------------------+---------------+---------------+-- ... --+---------------+
+                                         in0    out0     in1    out1               in15   out15
+
+12.1 Shared Bias
+~~~~~~~~~~~~~~~~
+
+Currents, not gate voltages, cross the array. A 1.6 um metal3 rail fed at
+one end would drop up to about 18 mV at the far column, which would move an
+NMOS sink at 0.1 V overdrive by more than 10% if its gate voltage came from
+the left end. The channel's bias (circuits/bias.spice, drawn) keeps its
+channel load: its two 2 uA outputs
+draw from two PMOS diodes of the OTA's own W/L ratio in the sink row
+(circuits/bias_sinks.spice), which mirror 8 uA into the row's own NMOS
+diode. The diode's gate line carries 32 sinks of 2 uA, one on its own
+shielded line to each OTA of the array, and is clamped to vss in
+power-down, as the reference's nbias is. Each OTA's own switch holds its
+line at vdd in power-down. The row's gate line is about 3 pF on the 8 uA,
+and in nominal runs of the start-up bench all 32 loads were within 1% of
+their current 0.52 to 0.92 us after wake. The reference's own node carries
+no more than in the channel. Both mirrors of the row copy at a
+higher drain voltage than their diodes, so each OTA runs 1 to 4% above the
+channel's 2 uA.
+
+12.2 Shared Reference, Supply and Phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 readouts and holds kick vref at the same edges, so the array's vref
+pin is specified for a source of 62.5 ohm or less (1 kohm / 16), and each
+channel then sees the kick of the single channel of section 7. The vref
+line is to be strapped to stay under 20 ohm end to end. The array bench
+feeds vdd through 1 ohm, so that coupling through the supply reaches the
+crosstalk figure.
+
+The sequencer is the channel's. Its four phase outputs enter four tapered
+inverter chains (circuits/phase_drivers.spice, four stages tapered by about
+three, hvt PMOS), which drive the phase lines across the array. The
+extracted blocks and the line put about 2 pF on power_down and about
+0.85 pF on each other line. The four chains leak about 1.2 nA together at
+ff and 70 C, which counts in the array's power-down current.
+
+Until the array is drawn, circuits/array.spice carries the shared lines'
+estimated loads, split over the 16 column pitches, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Line
+     - Estimate
+     - Per column pitch
+   * - vref
+     - 20 ohm end to end
+     - 1.25 ohm and 20 fF
+   * - vdd and vss rails
+     - 5 mV at the far column at 40 uA a column
+     - 0.9 ohm each
+   * - power_down, reset_integrator, zero, sample
+     - 150 ohm and 0.5 pF each
+     - 9.4 ohm and 31 fF
+   * - 32 bias lines
+     - 0.2 pF each, shielded to vss
+     - at the column
+
+12.3 Array Characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array's rows are the project's own (signoff/array.toml) and judge what
+sharing adds. The channel's rows of section 4 judge one channel. The
+figures below come from the CI run of section 4. The transfer bench
+(benches/array_transfer.spice) runs dark current off, power-down, wake and
+frames 1 to 3, with channel 7 at 10 nA throughout and the other 15 at 0 nA
+in frames 1 and 2 and at 10 nA in frame 3, so frame 3 follows a frame at the
+same levels as frame 2. vref comes through 62.5 ohm and vdd through 1 ohm,
+every column has its detector and a 1 pF ADC load, and the sequencer is
+co-simulated behind the phase drivers. The start-up bench
+(benches/array_startup.spice) loads the extracted bias and the sink row
+with 32 whole OTAs and their lines, and the power-down bench
+(benches/array_power_down.spice) runs the powered-down array with the
+routed sequencer on the kit's cells on the same supply. Every device of
+the 16 columns has its own mismatch draw in each run. signoff takes two
+samples at the least, so each row carries samples = 2, and each cell gives
+the worse of the two. signoff prints every row as met on the schematic, because the sink
+row and the phase drivers are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 9 9 9 19
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - Crosstalk through the shared nodes, channel 7 at 10 nA, frame 3 (others at 10 nA) less frame 2 (others at 0 nA) (% of full scale)
+     - at most 0.05
+     - 0.0029
+     - 0.0016
+     - 0.0024
+     - transfer
+   * - Gain spread, standard deviation of the other 15 channels' transimpedance, of their mean (%)
+     - at most 0.33
+     - 0.036
+     - 0.043
+     - 0.032
+     - transfer
+   * - Zero-input output, worst of the other 15 channels after a zero-input frame (% of full scale)
+     - -2 to 2
+     - 0.155
+     - 0.081
+     - 0.261
+     - transfer
+   * - Wake to integration start at the far column (us)
+     - at most 5
+     - 4.0004
+     - 4.0006
+     - 4.0004
+     - transfer
+   * - Channel 7's first sample after wake against frame 2 (%)
+     - at most 1
+     - 0.0038
+     - 0.0156
+     - 0.0063
+     - transfer
+   * - Array supply over frame 3, sequencer on its own supply (uA)
+     - at most 1600
+     - 665
+     -
+     -
+     - transfer
+   * - Slowest 10 to 90% phase edge at the far column (ns)
+     - at most 10
+     - 1.33
+     - 2.03
+     - 1.23
+     - transfer
+   * - Bias and sink row settling with 32 OTA loads, worst of both supply ramps and wake (%)
+     - at most 1
+     - 1.7e-6
+     - 0.061
+     - 2.0e-7
+     - start-up
+   * - Powered-down array with the routed sequencer on transistors (nA)
+     - at most 1600
+     -
+     -
+     - 87.9
+     - power-down
+
+.. figure:: figures/array.png
+   :width: 70%
+
+   Held outputs of the 16 channels at tt (mismatch sample 1) and each of
+   the other 15 channels' transimpedance against their mean at the three
+   corners, from the CI run of section 4 (``make plots``).
+
+crosstalk_pct counts the coupling through the shared nodes only: vref, the
+bias lines, the rails and the phase lines. The array of separately
+extracted blocks holds no capacitance between columns, so coupling from a
+neighbour's ro_out or vint onto in, x, p or out is not judged. It needs the
+drawn array, with a grounded shield and tap at every column edge and an
+extracted slice of three columns, which is not built yet. Crosstalk is a
+difference of two frames of one run, and two frames at equal inputs read
+0.0028% of full scale apart (``make array-equal``, tt, no mismatch
+sample, on the sources of commit fae249a), under a tenth of the limit.
+
+12.4 Input Node Level
+~~~~~~~~~~~~~~~~~~~~~
+
+Each in node sits at vref plus the integrator OTA's own offset, which the
+readout cancels at the output, so the held output does not show it. In an
+imager whose detectors couple neighbouring columns the spread of the in
+nodes sets a leakage between columns, and the reference design budgets
+5 mV (A Silicon Current Sensing Amplifier and Organic Imager for an Optical
+Feedback OLED Display, section 4.3.1). The channel's offset bench prints
+in_offset_mv, in - vref over cycle 25 of its zero-input frame. Its mean and
+standard deviation over the 20 mismatch samples of the CI run of section 4
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - in - vref at zero input (mV)
+     - tt
+     - slow
+     - fast
+   * - mean of 20 samples
+     - -0.13
+     - -0.20
+     - 0.03
+   * - standard deviation of 20 samples
+     - 2.35
+     - 2.52
+     - 2.24
+
+Three standard deviations are about 7 mV, and in the array's transfer runs
+the 16 in nodes spanned 5.2 to 10.9 mV, so channels do not yet sit within
+5 mV of each other. The plan's row of 2.5 mV at 3 sigma needs an
+integrator OTA of about ten times today's input-pair and mirror area, and
+stands in signoff/pending with it.
+
+12.5 Not Yet Judged
+~~~~~~~~~~~~~~~~~~~
+
+- Coupling between neighbouring columns, which needs the drawn array
+  (section 12.3).
+- The sink row, the phase drivers and the shared lines are not drawn. The
+  lines carry the estimates of section 12.2.
+- The in-node spread has no row (section 12.4).
+- The array's transfer bench takes steps of up to 50 ns at reltol = 1e-3,
+  where the channel's benches use 1e-4. Against 1e-4 the held outputs moved
+  by at most 0.006% of full scale and by the same in each frame to within
+  0.003%.
+
+13 Open Items
 -------------
 
-One part of the specification is not built yet and stands in
-signoff/pending: the 16-channel array that shares one bias. Its locked file,
-signoff/array.limits.toml, is copied into the project with no configuration
-of its own.
+Two parts of the plan are not built yet and stand in signoff/pending: the
+drawn column and array, with the sink row, the phase drivers, the
+column-edge shields and the extracted slice of three columns that judges
+crosstalk between neighbours, and the in-node row of section 12.4 with its
+low-offset integrator OTA.
 
 The limitations below are known and do not stand in signoff/pending.
 
@@ -794,13 +1033,13 @@ The limitations below are known and do not stand in signoff/pending.
   no top cell of the column is drawn. In the supply runs the routed
   sequencer's cells are extracted from the kit's layout, but the wires
   between them are not.
-- ro_out dips to 0.421 V at the zero edges at the fast corner (CI run of
-  section 4), below the 0.4355 V of the schematic run in which
-  ``make edge-charge`` bounded the charge lost by the off switches (review
-  finding L-3). That run was not repeated on the drawn channel, nor were
-  the crossing runs of doc/crossings.rst, which were made before the
-  readout, the sample-and-hold and the bias were drawn, with the
-  co-simulated sequencer and no mismatch at the crossing corners.
+- ro_out dips to 0.421 V for about 30 ns when zero falls at the fast
+  corner, and stays under 0.45 V for 1.5 us after zero rises. On the drawn
+  channel ``make edge-charge`` bounds the charge lost by the off switches in
+  that time at 0.70 uV of held output (0.00014% of full scale, against
+  0.01%, review finding L-8). The crossing runs of doc/crossings.rst were
+  repeated with every block drawn, with the co-simulated sequencer and no
+  mismatch sample, and every judged row is met.
 - The readout's poly resistors are drawn as the generator's 25 um
   segments, and the kit adds about 590 ohm of contact to each, so Ra2 and
   Rc simulate about 2% above 500 and 250 kohm.

@@ -505,8 +505,10 @@ coverage are listed below. Both are closed with no circuit change.
 -------------------------------
 
 The plan of a 16-channel array that shares one bias was read against the
-specification. Its findings bound work that is not built yet, so each is
-open and the array stands in signoff/pending.
+specification. The array is now built as a schematic of the drawn channel
+blocks with estimated shared lines (signoff/array.toml). The drawn array
+and the low-offset integrator OTA are not built yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -522,30 +524,58 @@ open and the array stands in signoff/pending.
        3 mV standard deviation, so the range over 15 channels is about
        twice the 5 mV budgeted for leakage between columns.
      - serious
-     - Open. in_offset_mv from the offset bench, then an integrator OTA
-       of larger input-pair and mirror area.
-     - None yet.
+     - First part built: the offset bench prints in_offset_mv, in - vref
+       over cycle 25 of its zero-input frame, and the README and the
+       datasheet give its mean and standard deviation over the 20 samples
+       at each corner beside the 5 mV budget. The array bench prints the
+       spread of in - vref over its 16 channels. The row of 2.5 mV at
+       3 sigma and the integrator OTA of larger input-pair and mirror
+       area are not built yet (signoff/pending, in_offset).
+     - ``offset`` bench in ``signoff/frontend.toml``
+       (``test_in_offset_against_vref_at_cycle_25``); figures in the
+       datasheet, section 12.
    * - R5-2
      - A schematic array of separately extracted blocks holds no
        capacitance between columns, so its crosstalk cannot see a
        neighbour.
      - serious
-     - Open. The schematic array's crosstalk counts the shared nodes and
-       says so; the drawn array adds column-edge shields and a
-       three-column extracted slice.
-     - None yet.
+     - The schematic array's crosstalk_pct counts the coupling through the
+       shared nodes only (vref, bias lines, rails and phase lines), and
+       the README and the datasheet say so. The drawn array with its
+       column-edge shields and the three-column extracted slice are not
+       built yet (signoff/pending, array_layout).
+     - crosstalk_pct in ``signoff/array.toml``; README section 2 and
+       datasheet section 12.
    * - R5-3
      - 15 more sink pairs on nbias would slow the bias's wake several
        times, and no bench would show it.
      - serious
-     - Open. A separate sink row with its own diode, clamped in
-       power-down, and an array start-up bench with all 32 OTA loads.
-     - None yet. The channel's start-up bench now loads the bias with
-       two whole OTAs.
+     - The reference keeps its channel load: its two outputs feed two
+       OTA-like PMOS diodes in circuits/bias_sinks.spice, which mirror
+       8 uA into the sink row's own diode, clamped to vss in power-down,
+       whose gate line carries the 32 sinks of 2 uA. The array's start-up
+       bench loads the bias and the row with all 32 OTAs and their
+       0.2 pF lines, and the wake figures are read on the array.
+     - settle_error_pct (``array_startup``), wake_start_us and
+       wake_error_pct (``array_transfer``) in ``signoff/array.toml``, and
+       the planted fault ``sink_row_clamp_on_wrong_phase``.
    * - R5-4
      - Array runs beside the channel's would take CI past 30 minutes.
      - serious
-     - Open for the array. The channel's supply rows now come first in
-       the locked order, so the active run starts at once.
-     - CI wall time in the README (1424 s in the CI run of commit
-       7a2168f).
+     - Each array transfer run takes about 10,000 time steps of about
+       0.1 s, 20 to 21 minutes of one thread under CI load. signoff 1.6c
+       refuses samples = 1 ("needs samples, 2 or more"), so each array
+       row carries samples = 2 and every corner runs the array twice,
+       with no nominal run. To fit, the array runs at reltol = 1e-3
+       (against 1e-4 it moved every held output by at most 0.006% of full
+       scale, by the same in each frame to within 0.003%) and with KLU.
+       Steps of up to 50 ns are kept, because at 100 ns two frames at
+       equal inputs read 0.0128% apart, against the 0.005% that
+       crosstalk_pct needs. The power-down row, which needs the routed
+       sequencer, sits in signoff/array_power_down.toml, so that the six
+       transfer runs start with the drawn blocks while the flow runs. With
+       the array waiting for the flow, CI took 1758 s (clean clone of
+       commit d77af63), and without, 1406 s.
+     - CI wall time in the README (1406 s in the CI run of commit
+       fae249a, of which the array's sign-off took 1288 s);
+       ``make array-equal`` for the time step.

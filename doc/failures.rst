@@ -534,8 +534,8 @@ tuned and not kept.
      - About 100 ms a step for 16 extracted columns, and more than half of
        the steps sit on the 5 ns edges of the 1 MHz bench clock.
      - reltol = 1e-3 in signoff/array.toml (9,830 steps, 16 minutes under
-       load). The held outputs moved by under 0.001% of full scale against
-       reltol = 1e-4.
+       load). Against reltol = 1e-4 every held output moved by at most
+       0.006% of full scale, by the same in each frame to within 0.003%.
    * - array bench
      - With the bench clock made by a digital oscillator (d_osc), so that
        its edges set no analog breakpoints, the run was 30% shorter but
@@ -551,6 +551,22 @@ tuned and not kept.
      - With steps of up to 100 ns the two frames at equal inputs
        (``make array-equal``) read 0.0128% of full scale apart, against
        the 0.005% that the crosstalk figure needs.
-     - The integration ramps are taken in steps long enough that the
-       error of the held output changes from frame to frame.
-     - Steps of up to 50 ns, as in the channel's benches.
+     - Not isolated further. The longer steps leave an error in the held
+       output that is not the same in each frame.
+     - Steps of up to 50 ns, as in the channel's benches, with which the
+       two frames read 0.0028% apart.
+   * - array configuration
+     - In the first CI trial the array's transfer and start-up benches ran
+       at tt alone.
+     - signoff runs a row with samples at the typical corner unless the
+       row names its corners.
+     - Every sampled array row names tt, slow and fast.
+   * - array configuration
+     - With six array transfer runs, CI took 1758 s on a clean clone of
+       commit d77af63, against the 30 minutes allowed.
+     - The array's configuration held the power-down row, whose deck
+       needs the routed sequencer, so all its runs waited about 3 minutes
+       for the flow while the cores stood idle.
+     - The power-down row moved to signoff/array_power_down.toml, which
+       waits for the flow, and signoff/array.toml starts with the drawn
+       blocks. CI then took 1406 s (commit fae249a).

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
@@ -22,15 +23,6 @@ VREF = 0.45
 # ----------------------------------------------------------------------------
 # Synthetic array runs
 # ----------------------------------------------------------------------------
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
 def ramp_line(time, edges, start_high, edge):
     """A logic line toggling at the given instants with linear ramps whose
     10 to 90% time is edge."""

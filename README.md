@@ -1,6 +1,6 @@
 # Column Front End on SKY130
 
-This is a duty-cycled column front end for a display-feedback imager, built at transistor level on SKY130. It integrates a photodetector current of 0 to 10 nA for 50 us on a 1 pF cap_mim_m3_1 capacitor and delivers a held voltage at 50 Mohm, 0.5 V full scale, to a column ADC. The readout is semi-differential: it samples the integrating capacitor from the OTA output (vint) against the OTA inverting input (vsum), so the integrator offset drops out, and every OTA input is driven during reset. The held output is out - vref, and the ADC converts against vref. A SystemVerilog sequencer, routed by the kit's stock OpenROAD flow, makes the phases from a 1 MHz clock and gates its own clock while the channel is powered down. Every analog block is drawn from the kit's device generators: the integrator, the readout and the sample-and-hold stack in a 120 um column, the two OTAs are one shared cell, and the bias sits beside the column as the block that a later 16-channel array will share. A real-number SystemVerilog model of the channel serves chip-level simulation. The supply is 1.62 to 1.98 V over -20 to 70 C. The datasheet is doc/datasheet.rst.
+This is a duty-cycled column front end for a display-feedback imager, built at transistor level on SKY130. It integrates a photodetector current of 0 to 10 nA for 50 us on a 1 pF cap_mim_m3_1 capacitor and delivers a held voltage at 50 Mohm, 0.5 V full scale, to a column ADC. The readout is semi-differential: it samples the integrating capacitor from the OTA output (vint) against the OTA inverting input (vsum), so the integrator offset drops out, and every OTA input is driven during reset. The held output is out - vref, and the ADC converts against vref. A SystemVerilog sequencer, routed by the kit's stock OpenROAD flow, makes the phases from a 1 MHz clock and gates its own clock while the channel is powered down. Every analog block is drawn from the kit's device generators: the integrator, the readout and the sample-and-hold stack in a 120 um column, the two OTAs are one shared cell, and the bias sits beside the column. Sixteen such columns form an array that shares one bias, one vref input, one sequencer and one supply (section 2). A real-number SystemVerilog model of the channel serves chip-level simulation. The supply is 1.62 to 1.98 V over -20 to 70 C. The datasheet is doc/datasheet.rst.
 
 ```text
                  vref (0.45 V, 1 kohm)
@@ -16,7 +16,7 @@ This is a duty-cycled column front end for a display-feedback imager, built at t
                  +----------------+----------------+                 |            |
  clk 1 MHz ---> sequencer --------+--## 1 Results
 
-The table below gives every row of the specification at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come from the CI run of commit 7a2168f (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff run` on the five configurations in signoff/, then the project's tests). In every channel bench all four analog blocks are simulated from their extracted layouts (capacitance only). In the two supply benches the routed sequencer runs on the kit's cells, each extracted from the kit's layout, on the channel's supply; elsewhere it acts through d_cosim. The wiring between the blocks is still estimated in circuits/channel.spice, because no top cell of the column is drawn. The Status column gives signoff's own words.
+The table below gives every row of the specification at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come from the CI run of commit fae249a (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff run` on the seven configurations in signoff/, then the project's tests). The channel's figures are the same as in the run of commit 7a2168f, before the array was added. In every channel bench all four analog blocks are simulated from their extracted layouts (capacitance only). In the two supply benches the routed sequencer runs on the kit's cells, each extracted from the kit's layout, on the channel's supply; elsewhere it acts through d_cosim. The wiring between the blocks is still estimated in circuits/channel.spice, because no top cell of the column is drawn. The Status column gives signoff's own words.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -140,15 +140,65 @@ The readout returns to track when zero rises, and its c node then falls back to 
 
 ### 1.4 Crossings
 
-The shortest bench of each block ran once at the crossings of the supply and temperature range (ss at -20 C and 1.98 V, ff at 70 C and 1.62 V, ss with low R and C, ff with high R and C) and the transfer bench at ff, 70 C, 1.62 V, with the sequencer co-simulated, before the readout was drawn. Every row that those benches feed was met there. The figures and the run are in doc/crossings.rst. They were not run again with the drawn readout, sample-and-hold and bias.
+The shortest bench of each block ran at the crossings of the supply and temperature range (ss at -20 C and 1.98 V, ff at 70 C and 1.62 V, ss with low R and C, ff with high R and C) and the transfer bench at ff, 70 C, 1.62 V, with the sequencer co-simulated and no mismatch sample. They were run again with every block drawn, on the working tree on top of commit 9a565b0, and every row that those benches feed was met. The figures and the run are in doc/crossings.rst. On the same drawn channel at the fast corner, ro_out dips to 0.421 V for about 30 ns when zero falls and stays under 0.45 V for 1.5 us after zero rises. `make edge-charge` bounds the charge that the off switches lose in that time at 0.70 uV of held output, 0.00014% of full scale against the 0.01% of review finding L-8, so the edge needs no fix. The zero-input output moved from -0.281% to -0.038% of full scale (mean less 3 sigma) when the integrator was redrawn, whose first layout carried 45 to 91 fF of wiring on each reset line. With today's layouts each drawn block adds about -0.024% at tt (`make zero-cause`, review finding L-9).
 
 ### 1.5 Sign-off
 
-In the CI run of commit 7a2168f every configuration gave SIGNOFF PASS: `signoff/frontend.toml` with all 21 gating rows met, the stretch noise row met too, and all 4 planted faults caught, and `signoff/integrator.toml`, `signoff/readout.toml`, `signoff/sample_hold.toml` and `signoff/bias.toml` each with its row met and its faults caught. The project's 179 tests passed. The CI run took 1424 s of wall time on 8 cores, of which the channel's sign-off took 1239 s, led by the active run (1053 s) and the planted faults that follow the rows.
+In the CI run of commit fae249a every configuration gave SIGNOFF PASS: `signoff/frontend.toml` with all 21 gating rows met, the stretch noise row met too, and all 4 planted faults caught; `signoff/integrator.toml`, `signoff/readout.toml`, `signoff/sample_hold.toml` and `signoff/bias.toml` each with its row met and its faults caught; and the array's `signoff/array.toml` with its 8 rows met on the schematic and its planted fault caught, and `signoff/array_power_down.toml` with its row met on the schematic (section 2). The project's 233 tests passed. The CI run took 1406 s of wall time on 8 cores. The channel's sign-off took 1255 s, led by the active run and the planted faults that follow the rows, and the array's took 1288 s, led by its six transfer runs, which start with the drawn blocks while the flow runs.
 
-signoff/pending holds one part that is not built yet: the 16-channel array that shares one bias, whose locked file signoff/array.limits.toml is copied in with no configuration of its own.
+signoff/pending holds two parts of the plan that are not built yet: the drawn column and array (with the column-edge shields and the extracted three-column slice that judges crosstalk between neighbours), and the in-node row with its low-offset integrator OTA (section 2).
 
-## 2 Use
+## 2 Array of 16 Channels
+
+Sixteen channels stand side by side as columns and share one bias, one vref input, one sequencer and one supply. Each column is the channel's drawn integrator, readout and sample-and-hold, joined as in the channel. The channel's bias feeds a sink row (circuits/bias_sinks.spice) through two OTA-like PMOS diodes, so the reference keeps its channel load, and the row's own diode, fed with 8 uA and clamped to vss in power-down, carries 32 sinks of 2 uA, one on its own line to each OTA. Four tapered inverter chains (circuits/phase_drivers.spice) take the sequencer's phases and drive the phase lines across the array. Until the array is drawn, circuits/array.spice carries the shared lines' estimated loads, split over the 16 column pitches: vref 20 ohm end to end, 0.9 ohm a pitch on each rail (5 mV at the far column at 40 uA a column), 150 ohm and 0.5 pF on each phase line, and 0.2 pF on each bias line. The array's vref pin needs a source of 62.5 ohm or less (1 kohm / 16), so that each channel sees the kick of the single channel.
+
+```text
+                  vref pin (source of 62.5 ohm at most), strapped across the array, 20 ohm end to end
+                    |
+ sequencer ---> +---+--------------+---------------+---------------+-- ... --+---------------+
+ power_down     | phase drivers    | column 0      | column 1      |         | column 15     |
+ reset_integ.   | (4 tapered       | integrator    | integrator    |         | integrator    |
+ zero, sample   |  chains) --------+-> 4 phase lines, 150 ohm and 0.5 pF each ------------->|
+                | bias (channel's) | readout       | readout       |         | readout       |
+                |   | 2 x 2 uA     | sample_hold   | sample_hold   |         | sample_hold   |
+                | sink row: diode, |   ^   ^       |   ^   ^       |         |   ^   ^       |
+                | 32 sinks of 2 uA +---+---+-------+---+---+-------+-- ... --+---+---+       |
+                |                  | 32 bias lines, one per OTA, 0.2 pF each                 |
+                +------------------+---------------+---------------+-- ... --+---------------+
+                                     in0    out0     in1    out1               in15   out15
+```
+
+The table below gives the array's rows, which are the project's own (signoff/array.toml, with the locked corners of signoff/array.limits.toml), from the same CI run as section 1. They judge what sharing adds, and the channel's rows in section 1 judge one channel. The transfer bench runs dark current off, power-down, wake and frames 1 to 3: channel 7 is at 10 nA throughout, and the other 15 are at 0 nA in frames 1 and 2 and at 10 nA in frame 3. vref comes through 62.5 ohm, vdd through 1 ohm, every column has its detector and a 1 pF ADC load, and the sequencer is co-simulated behind the phase drivers. In every run each device of the 16 columns has its own mismatch draw. signoff takes two samples at the least, so every row carries samples = 2, and a cell gives the worse of the two samples. The Status column gives signoff's own words: the drawn blocks are extracted, and the sink row and the phase drivers are simulated from their schematics, because the array is not drawn yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Crosstalk through the shared nodes: channel 7 at 10 nA, frame 3 (others at 10 nA) less frame 2 (others at 0 nA) (% of full scale) | at most 0.05 | 0.0029 | 0.0016 | 0.0024 | met on the schematic |
+| Gain spread: standard deviation of the other 15 channels' transimpedance, of their mean (%) | at most 0.33 | 0.036 | 0.043 | 0.032 | met on the schematic |
+| Zero-input output, worst of the other 15 channels after a zero-input frame (% of full scale) | -2 to 2 | 0.155 | 0.081 | 0.261 | met on the schematic |
+| Wake to integration start at the far column (us) | at most 5 | 4.0004 | 4.0006 | 4.0004 | met on the schematic |
+| Channel 7's first sample after wake against frame 2 (%) | at most 1 | 0.0038 | 0.0156 | 0.0063 | met on the schematic |
+| Array supply over frame 3, sequencer on its own supply (uA) | at most 1600 | 665 | | | met on the schematic |
+| Slowest 10 to 90% phase edge at the far column (ns) | at most 10 | 1.33 | 2.03 | 1.23 | met on the schematic |
+| Bias and sink row settling with 32 OTA loads, worst of both supply ramps and wake (%) | at most 1 | 1.7e-6 | 0.061 | 2.0e-7 | met on the schematic |
+| Powered-down array with the routed sequencer on transistors (nA) | at most 1600 | | | 87.9 | met on the schematic |
+
+crosstalk_pct counts the coupling through the shared nodes only (vref, the bias lines, the rails and the phase lines). Coupling between neighbouring columns needs the drawn array, which is not built yet. Two frames at equal inputs read 0.0028% of full scale apart (`make array-equal`, tt, no mismatch sample, on the sources of commit fae249a), so the time step resolves a tenth of the crosstalk limit. Other figures of the same run are below, with both samples (sample 1 first) where they differ.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Mean transimpedance of the other 15 channels, frame 3 less frame 2 (Mohm) | 49.43 | 43.93, 43.92 | 56.00 |
+| in - vref over cycle 25 of frame 2, standard deviation of the 16 channels (mV) | 2.65, 1.53 | 2.86, 1.66 | 2.52, 1.46 |
+| in - vref over cycle 25 of frame 2, range of the 16 channels (mV) | 9.7, 5.4 | 10.9, 5.7 | 8.9, 5.2 |
+| Settled OTA bias current, least to greatest of the 32 loads over both samples (uA) | 1.96 to 2.09 | 1.58 to 1.72 | 2.44 to 2.58 |
+| Bias output current into the sink row (uA) | 2.00 | 1.67 | 2.44, 2.45 |
+
+![Array transfer run](doc/figures/array.png)
+
+The plot above is made from the same run (`make plots`): the 16 held outputs at tt in mismatch sample 1, channel 7 at 10 nA throughout and the others stepping to 10 nA for frame 3, and each of the other 15 channels' transimpedance against their mean at the three corners. signoff gives sample 1 the same seed at every corner, so the pattern of the mismatch repeats across the corners.
+
+The channel's offset bench prints in - vref over cycle 25 of its zero-input frame (in_offset_mv). Over its 20 mismatch samples it has a mean of -0.13, -0.20 and 0.03 mV and a standard deviation of 2.35, 2.52 and 2.24 mV at tt, slow and fast, against the 5 mV that the reference imager budgets between columns (A Silicon Current Sensing Amplifier and Organic Imager for an Optical Feedback OLED Display, section 4.3.1). Three standard deviations are about 7 mV, so the plan's row of 2.5 mV at 3 sigma is not met by today's integrator OTA. In the array the 16 in nodes span 5.2 to 10.9 mV. The row and the OTA of larger input-pair and mirror area stand in signoff/pending.
+
+## 3 Use
 
 The channel runs at the typical corner, printing its figures, with
 
@@ -160,35 +210,40 @@ The tests, which are `signoff run` on each configuration in signoff/ beside the 
 
     make test
 
-`make test` is what CI runs (`.ci/run`). Both build the sequencer for d_cosim and the drawn blocks (build/layout, from layout/), and `make test` also builds the routed sequencer (build/flow, by flow/run.sh through the stock OpenROAD flow). The configurations run side by side, and the channel's waits for the flow. The longer runs below stay out of CI and record their results in doc/.
+`make test` is what CI runs (`.ci/run`). Both build the sequencer for d_cosim and the drawn blocks (build/layout, from layout/), and `make test` also builds the routed sequencer (build/flow, by flow/run.sh through the stock OpenROAD flow). The configurations run side by side. The channel's and the array's power-down configuration wait for the flow, and the array's transfer runs start while it runs. The longer runs below stay out of CI and record their results in doc/.
 
 | Command | What it runs | Record |
 |---|---|---|
 | `make lag` | The lag bench at tt, slow and fast side by side: a 0 nA frame after a 10 nA frame against one after a 0 nA frame (about 2 minutes) | README section 1.3, doc/datasheet.rst section 5.2, doc/design_review.rst (L-7) |
 | `make linearity` | The model's 64-level linearity record and 50 wake-up cycles, with parameters from a model bench run at tt, beside the transistors' six-level transfer run | doc/datasheet.rst, section 9 |
 | `make crossings` | The shortest bench of each block at the four crossing corners of `crossings/crossings.toml`, and the transfer bench at ff, 70 C, 1.62 V. It also remakes doc/crossings_figures.rst with `crossings/tables.py`. | doc/crossings.rst |
-| `make edge-charge` | One frame at the fast corner that adds up the charge lost by the readout's and the hold's off switches while ro_out is under 0.45 V | doc/design_review.rst (L-3) |
-| `make plots` | The datasheet's transfer and wake-up plots from a sign-off run's folder and build/linearity | doc/figures/ |
+| `make array` | The array's transfer bench (both mismatch samples) and start-up bench at tt side by side, printing their figures and rows (958 s, about 16 minutes, on the sources of commit fae249a with `make array-equal` beside it) | section 2 |
+| `make array-equal` | The array's frames 2 and 3 at equal inputs at tt, which show that the time step resolves the crosstalk limit (929 s on the sources of commit fae249a) | section 2, doc/design_review.rst (R5-4) |
+| `make edge-charge` | One frame at the fast corner, every block extracted, that adds up the charge lost by the readout's and the hold's off switches while ro_out is under 0.45 V, read through replicas of the extracted switches | doc/design_review.rst (L-3, L-8) |
+| `make zero-cause` | The offset run at tt with the integrator alone drawn, the readout alone drawn and every block drawn, with the held output split by stage | doc/design_review.rst (L-9) |
+| `make plots` | The datasheet's transfer, wake-up and array plots from the sign-off run's folders and build/linearity | doc/figures/ |
 | `make layout-plot` | The pictures of the drawn blocks, doc/figures/*_layout.png, from the built GDS | |
 | `make sequencer-cells` | Copies the routed sequencer's kit-cell list, made by flow/cells.sh, to signoff/sequencer.cells.toml after a flow change | |
 
-## 3 Tools
+## 4 Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, GNU make, and Python 3 with NumPy and pytest. The layout pictures need the klayout Python module ($PYTHON_EXE), and the datasheet plots need matplotlib. The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF PASS for the channel and for each of the four drawn blocks, with the one pending part above printed after them.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 with its d_cosim Icarus interface, Icarus Verilog 13, Magic 8.3 with the SKY130 device generators, Netgen and KLayout (which signoff calls for LVS and DRC), OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, GNU make, and Python 3 with NumPy and pytest. The layout pictures need the klayout Python module ($PYTHON_EXE), and the datasheet plots need matplotlib. The SKY130 PDK is read from `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. The current verdicts are SIGNOFF PASS for the channel, for each of the four drawn blocks and for both array configurations, with the pending parts above printed after them.
 
-## 4 Contents
+## 5 Contents
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One SPICE subcircuit per block: bias, ota, integrator, readout, sample_hold, and the channel top level |
+| circuits/ | One SPICE subcircuit per block: bias, ota, integrator, readout, sample_hold, the channel top level, and the array's sink row (bias_sinks), phase drivers and top level |
 | layout/ | The shared drawing primitives and column constants, the OTA cell, the drawn integrator, readout, sample-and-hold and bias, and the script of their pictures |
 | rtl/ | The sequencer, its source list and its d_cosim wrapper |
 | flow/ | The stock-flow settings and constraints of the sequencer, the script that routes it, its clock input check, the reader of its reports and the script that lists its kit cells for sign-off |
 | model/ | The real-number model of the channel and its Icarus benches |
-| benches/ | ngspice decks (transfer, offset, wakeup, active, power_down, stability, loop, readout_loop, hold, startup, noise, lag), the channel fixtures and the routed sequencer's fixture, the photodetector model, the figure script measure.py, the model bench script model.py and the sequencer benches |
-| signoff/ | The sign-off configurations of the channel and of each drawn block, the routed sequencer's kit-cell list, the locked limits (the array's too) and the pending list |
+| benches/ | ngspice decks (transfer, offset, wakeup, active, power_down, stability, loop, readout_loop, hold, startup, noise, lag, and the array's array_transfer, array_equal, array_startup and array_power_down), the channel and array fixtures and the routed sequencer's fixture, the photodetector model, the figure script measure.py, the model bench script model.py and the sequencer benches |
+| signoff/ | The sign-off configurations of the channel, of each drawn block and of the array (array.toml, and array_power_down.toml for the power-down row), the array's shared cell list, the routed sequencer's kit-cell list, the locked limits and the pending list |
 | crossings/ | The crossing corners, which include the channel's sign-off configuration, and the table script |
 | edge/ | The edge-charge bench and its configuration |
 | lag/ | The configuration of the lag bench |
-| tests/ | Tests of measure.py, the model and its bench, the sequencer benches, the crossing tables, the sequencer synchronizers and the flow reports, test inputs (cases/) and the planted faults (faults/) |
-| doc/ | The datasheet and its plot script, the design review table, the log of design failures, the crossing runs and the figures |
+| zero/ | The configurations and deck of the zero-input runs by drawn block |
+| array_equal/ | The configuration of the array's equal-frames run |
+| tests/ | Tests of measure.py (the array's figures in test_array_*.py), the model and its bench, the sequencer benches, the crossing tables, the sequencer synchronizers and the flow reports, test inputs (cases/) and the planted faults (faults/) |
+| doc/ | The datasheet and its plot scripts, the design review table, the log of design failures, the crossing runs and the figures |
