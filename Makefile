@@ -244,7 +244,7 @@ plots:
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-# The configurations run side by side. The array's six transfer runs are the
+# The configurations run side by side. The array's transfer runs are the
 # longest and need no flow, so they start with the drawn blocks while the
 # flow runs. The channel and the array's power-down run wait for the routed
 # sequencer. The channel's active run is its longest and its supply rows come

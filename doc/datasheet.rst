@@ -125,7 +125,7 @@ conditions of every bench.
 Every row of the specification is given below with its limit and its
 figure at the three sign-off corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
 -20 C, high R and C; fast: ff, 1.98 V, 70 C, low R and C). The figures come
-from the CI run of commit fae249a (``.ci/run`` on a clean clone, which runs
+from the CI run of commit e2eaea5 (``.ci/run`` on a clean clone, which runs
 ``make test``). In the Netlist column, extracted means the channel with all
 four analog blocks from their extracted layouts (capacitance only) and the
 sequencer co-simulated in Icarus. Routed means the same channel with the
@@ -881,11 +881,18 @@ co-simulated behind the phase drivers. The start-up bench
 (benches/array_startup.spice) loads the extracted bias and the sink row
 with 32 whole OTAs and their lines, and the power-down bench
 (benches/array_power_down.spice) runs the powered-down array with the
-routed sequencer on the kit's cells on the same supply. Every device of
-the 16 columns has its own mismatch draw in each run. signoff takes two
-samples at the least, so each row carries samples = 2, and each cell gives
-the worse of the two. signoff prints every row as met on the schematic, because the sink
-row and the phase drivers are simulated from their schematics.
+routed sequencer on the kit's cells on the same supply. At tt the transfer
+bench runs twice, each run with its own mismatch draw on every device of
+the 16 columns, and each tt cell gives the worse of the two. signoff takes
+two samples at the least, and two draws at each of the three corners took
+CI to 1737 s of the 1800 allowed, so the slow and fast rows run the array
+once without mismatch (signoff/pending, array_mismatch_corners). With two
+draws at every corner (CI run of commit fae249a) the worst slow and fast
+figures were 0.0016 and 0.0024% crosstalk, 0.043 and 0.032% gain spread
+and 0.081 and 0.261% zero-input output. The start-up and power-down rows
+run without mismatch, as the channel's own rows do. signoff prints every
+row as met on the schematic, because the sink row and the phase drivers are
+simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -901,31 +908,31 @@ row and the phase drivers are simulated from their schematics.
      - at most 0.05
      - 0.0029
      - 0.0016
-     - 0.0024
+     - 0.0026
      - transfer
    * - Gain spread, standard deviation of the other 15 channels' transimpedance, of their mean (%)
      - at most 0.33
      - 0.036
-     - 0.043
-     - 0.032
+     - 0.0035
+     - 0.0032
      - transfer
    * - Zero-input output, worst of the other 15 channels after a zero-input frame (% of full scale)
      - -2 to 2
      - 0.155
-     - 0.081
-     - 0.261
+     - 0.076
+     - 0.262
      - transfer
    * - Wake to integration start at the far column (us)
      - at most 5
      - 4.0004
-     - 4.0006
+     - 4.0005
      - 4.0004
      - transfer
    * - Channel 7's first sample after wake against frame 2 (%)
      - at most 1
      - 0.0038
-     - 0.0156
-     - 0.0063
+     - 0.0139
+     - 0.0051
      - transfer
    * - Array supply over frame 3, sequencer on its own supply (uA)
      - at most 1600
@@ -936,28 +943,29 @@ row and the phase drivers are simulated from their schematics.
    * - Slowest 10 to 90% phase edge at the far column (ns)
      - at most 10
      - 1.33
-     - 2.03
-     - 1.23
+     - 2.02
+     - 1.25
      - transfer
    * - Bias and sink row settling with 32 OTA loads, worst of both supply ramps and wake (%)
      - at most 1
-     - 1.7e-6
-     - 0.061
-     - 2.0e-7
+     - 9.3e-07
+     - 0.004
+     - 1.8e-07
      - start-up
    * - Powered-down array with the routed sequencer on transistors (nA)
      - at most 1600
      -
      -
-     - 87.9
+     - 84.8
      - power-down
 
 .. figure:: figures/array.png
    :width: 70%
 
    Held outputs of the 16 channels at tt (mismatch sample 1) and each of
-   the other 15 channels' transimpedance against their mean at the three
-   corners, from the CI run of section 4 (``make plots``).
+   the other 15 channels' transimpedance against their mean in every
+   transfer run (tt in both mismatch samples, slow and fast without
+   mismatch), from the CI run of section 4 (``make plots``).
 
 crosstalk_pct counts the coupling through the shared nodes only: vref, the
 bias lines, the rails and the phase lines. The array of separately
@@ -999,9 +1007,9 @@ are listed below.
      - 2.52
      - 2.24
 
-Three standard deviations are about 7 mV, and in the array's transfer runs
-the 16 in nodes spanned 5.2 to 10.9 mV, so channels do not yet sit within
-5 mV of each other. The plan's row of 2.5 mV at 3 sigma needs an
+Three standard deviations are about 7 mV, and in the array's two transfer
+runs at tt the 16 in nodes spanned 9.7 and 5.4 mV, so channels do not yet
+sit within 5 mV of each other. The plan's row of 2.5 mV at 3 sigma needs an
 integrator OTA of about ten times today's input-pair and mirror area, and
 stands in signoff/pending with it.
 

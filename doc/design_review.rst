@@ -564,18 +564,25 @@ signoff/pending.
      - serious
      - Each array transfer run takes about 10,000 time steps of about
        0.1 s, 20 to 21 minutes of one thread under CI load. signoff 1.6c
-       refuses samples = 1 ("needs samples, 2 or more"), so each array
-       row carries samples = 2 and every corner runs the array twice,
-       with no nominal run. To fit, the array runs at reltol = 1e-3
-       (against 1e-4 it moved every held output by at most 0.006% of full
-       scale, by the same in each frame to within 0.003%) and with KLU.
+       refuses samples = 1 ("needs samples, 2 or more"), and two draws at
+       each of the three corners took CI to 1737 s of the 1800 allowed on a
+       clean clone of commit daf4342. So the transfer rows draw mismatch at
+       tt in two runs and run slow and fast once without it, under rows of
+       their own (``*_corners_*``), and that item stands in signoff/pending
+       with a reason that starts with tool:. The start-up and power-down
+       rows run without mismatch, as the channel's own do. The array runs
+       at reltol = 1e-3 (against 1e-4 it moved every held output by at
+       most 0.006% of full scale, by the same in each frame to within
+       0.003%) and with KLU.
        Steps of up to 50 ns are kept, because at 100 ns two frames at
        equal inputs read 0.0128% apart, against the 0.005% that
        crosstalk_pct needs. The power-down row, which needs the routed
-       sequencer, sits in signoff/array_power_down.toml, so that the six
+       sequencer, sits in signoff/array_power_down.toml, so that the
        transfer runs start with the drawn blocks while the flow runs. With
-       the array waiting for the flow, CI took 1758 s (clean clone of
-       commit d77af63), and without, 1406 s.
-     - CI wall time in the README (1406 s in the CI run of commit
-       fae249a, of which the array's sign-off took 1288 s);
-       ``make array-equal`` for the time step.
+       six transfer runs and the array waiting for the flow, CI took
+       1758 s (clean clone of commit d77af63), and without the wait 1406 s
+       (commit fae249a).
+     - CI wall time in the README (1473 s in the CI run of commit
+       e2eaea5, of which the array's sign-off took 1303 s);
+       ``make array-equal`` for the time step; signoff/pending,
+       array_mismatch_corners.

@@ -570,3 +570,12 @@ tuned and not kept.
      - The power-down row moved to signoff/array_power_down.toml, which
        waits for the flow, and signoff/array.toml starts with the drawn
        blocks. CI then took 1406 s (commit fae249a).
+   * - array configuration
+     - The same six transfer runs took CI to 1737 s on a clean clone of
+       commit daf4342, 63 s under the 30 minutes allowed.
+     - The runs are the same as in the 1406 s run, so the machine ran
+       slower that time, and the six array runs of about 14 minutes of one
+       thread each leave no margin beside the channel's sign-off.
+     - The transfer rows draw mismatch at tt (two runs) and run slow and
+       fast once without it, and the start-up and power-down rows run
+       without mismatch. CI then took 1473 s (commit e2eaea5).

@@ -5,7 +5,8 @@
 """Usage: plot_array.py ARRAY_RUN OUT_FOLDER
 
 ARRAY_RUN is build/signoff/array of `signoff run` or the --out folder of
-`signoff sim`. The first mismatch sample of each corner is plotted."""
+`signoff sim`. Every run of the transfer bench is plotted in the lower panel,
+mismatch samples and runs without mismatch alike."""
 
 import os
 import sys
@@ -20,9 +21,8 @@ import measure  # noqa: E402
 from plot_figures import COLOURS, CORNERS, DPI, SIZE  # noqa: E402
 
 
-def frames(run, corner):
-    table = measure.read_table(os.path.join(run, "spec", "array_transfer", f"{corner}_sample_1",
-                                            "array_frames.dat"))
+def frames(folder):
+    table = measure.read_table(os.path.join(folder, "array_frames.dat"))
     time = measure.column(table, "time")
     level = measure.logic_level(table)
     starts = measure.array_starts(table, time, level, measure.single_release(table, time, level), 4)
@@ -37,7 +37,8 @@ def main(arguments):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5),
                                           gridspec_kw={"height_ratios": [3, 2]})
 
-    table, time, _ = frames(run, "tt")
+    runs = os.path.join(run, "spec", "array_transfer")
+    table, time, _ = frames(os.path.join(runs, "tt_sample_1"))
     vref = measure.column(table, "v(vref)")
     for channel in range(measure.ARRAY_CHANNELS):
         victim = channel == measure.ARRAY_VICTIM
@@ -51,12 +52,16 @@ def main(arguments):
     upper.grid(True, alpha=0.3)
 
     channels = np.arange(measure.ARRAY_CHANNELS)
-    for corner, label in CORNERS:
-        _, _, held = frames(run, corner)
+    for name in sorted(os.listdir(runs)):
+        corner = name.split("_")[0]
+        label = dict(CORNERS)[corner] + (", sample " + name.rsplit("_", 1)[1] if "_sample_" in name
+                                          else ", no mismatch")
+        _, _, held = frames(os.path.join(runs, name))
         gain = (held[2] - held[1]) / measure.ARRAY_CURRENT
         others = channels != measure.ARRAY_VICTIM
         deviation = 100.0 * (gain[others] / np.mean(gain[others]) - 1.0)
-        lower.plot(channels[others], deviation, "o-", color=COLOURS[corner], markersize=3,
+        style = "o--" if name.endswith("_2") else "o-"
+        lower.plot(channels[others], deviation, style, color=COLOURS[corner], markersize=3,
                    linewidth=0.6, label=label)
     lower.set_xlabel("Channel")
     lower.set_ylabel("Transimpedance less\nthe mean of 15 (%)")
