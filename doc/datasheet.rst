@@ -88,7 +88,11 @@ each block are those of its subcircuit in circuits/.
 ----------------------
 
 The channel is specified under the conditions below, which are also the
-conditions of every bench.
+conditions of every bench that carries the detector, with these
+exceptions: the zero-input bench turns the dark current off, as the
+zero-input row of section 4 states; the stability and noise benches tie the
+detector's light input to its anode with the dark current off; and the
+array's transfer benches turn it off (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +112,10 @@ conditions of every bench.
      - Photocurrent, on top of the detector's dark current
    * - Detector capacitance
      - 5 pF
-     - Dark current 5 pA at 27 C, doubling every 6 C
+     - Dark current 5 pA at 27 C, doubling every 6 C. With it and no
+       photocurrent the held output is 40.12 mV, 8.0% of full scale, at
+       the fast corner (transfer bench, extracted, CI run of commit
+       e2eaea5)
    * - vref
      - 0.45 V through 1 kohm
      - See section 7 for what the source must supply
@@ -172,8 +179,8 @@ does not name.
      - 509
      - 399
      - extracted
-   * - Zero-input output, mean less 3 sigma of 20 mismatch samples (% of
-       full scale)
+   * - Zero-input output, no photocurrent and no dark current, mean less
+       3 sigma of 20 mismatch samples (% of full scale)
      - -2 to 2
      - -0.032
      - -0.026

@@ -586,3 +586,25 @@ signoff/pending.
        e2eaea5, of which the array's sign-off took 1303 s);
        ``make array-equal`` for the time step; signoff/pending,
        array_mismatch_corners.
+
+9 Review of the Datasheet
+-------------------------
+
+The zero-input row of the datasheet and the README was read against its
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - Section 3 put dark current in every bench, so the zero-input row
+       read as 0 nA with it: 8.0% of full scale at fast.
+     - minor
+     - Row names its conditions; section 3, the exceptions and 40.12 mV.
+     - Datasheet; README section 1.

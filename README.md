@@ -24,7 +24,7 @@ The table below gives every row of the specification at the three sign-off corne
 | Transimpedance, every corner (Mohm) | 42 to 59 | 49.41 | 43.91 | 55.99 | channel, four blocks extracted | met |
 | Integral nonlinearity (% of span) | at most 1 | 0.013 | 0.018 | 0.013 | channel, four blocks extracted | met |
 | Input node movement, 0 to 10 nA (uV) | at most 1000 | 445 | 509 | 399 | channel, four blocks extracted | met |
-| Zero-input output, mean less 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.032 | -0.026 | -0.027 | channel, four blocks extracted | met |
+| Zero-input output, no photocurrent and no dark current, mean less 3 sigma of 20 mismatch samples (% of full scale) | -2 to 2 | -0.032 | -0.026 | -0.027 | channel, four blocks extracted | met |
 | Wake to integration start (us) | at most 5 | 4.00 | 4.00 | 4.00 | channel, four blocks extracted | met |
 | First sample after wake against steady state (%) | at most 1 | 0.0008 | 0.0025 | 0.0018 | channel, four blocks extracted | met |
 | Supply current, active, routed sequencer included (uA) | at most 100 | 41.1 | | | channel and routed sequencer on transistors | met |
@@ -53,7 +53,7 @@ The model row on transimpedance is the project's own, so that a planted fault in
 | Held output at 10 nA with dark current (mV) | 494.3 | 439.1 | 600.1 |
 | Smallest ro_out over a frame (V) | 0.423 | 0.426 | 0.421 |
 | Largest ro_out over a frame (V) | 0.971 | 0.898 | 1.098 |
-| Zero-input output, mean plus 3 sigma of 20 mismatch samples (% of full scale) | 0.003 | 0.012 | 0.012 |
+| Zero-input output, no photocurrent and no dark current, mean plus 3 sigma of 20 mismatch samples (% of full scale) | 0.003 | 0.012 | 0.012 |
 | Bias output current, each line (uA) | 1.994 | 1.659 | 2.438 |
 | Wake delay of the routed logic on transistors, from the release of power_down (us) | 4.00 | | |
 | Wake delay of the routed logic on transistors, from the rise of run (us) | 6.50 | | |
