@@ -88,11 +88,9 @@ each block are those of its subcircuit in circuits/.
 ----------------------
 
 The channel is specified under the conditions below, which are also the
-conditions of every bench that carries the detector, with these
-exceptions: the zero-input bench turns the dark current off, as the
-zero-input row of section 4 states; the stability and noise benches tie the
-detector's light input to its anode with the dark current off; and the
-array's transfer benches turn it off (section 12).
+conditions of every bench that carries the detector, except that the
+zero-input, stability and noise benches and the array's transfer benches
+(section 12) turn the dark current off.
 
 .. list-table::
    :header-rows: 1

@@ -603,8 +603,8 @@ bench.
      - Fix
      - Covered by
    * - D-1
-     - Section 3 put dark current in every bench, so the zero-input row
-       read as 0 nA with it: 8.0% of full scale at fast.
+     - Section 3 gave every bench dark current, so the zero-input row read
+       as 0 nA with it: 40.12 mV at fast (e2eaea5, extracted).
      - minor
-     - Row names its conditions; section 3, the exceptions and 40.12 mV.
+     - Row names its conditions; section 3, the exceptions and that figure.
      - Datasheet; README section 1.
